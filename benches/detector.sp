@@ -1,0 +1,121 @@
+detector settling and decisions behind the pwm driver
+.include spice/driver.spice
+.include spice/detector.spice
+
+.param T=7.142857n
+
+* SUPPLY
+vsup vdd 0 pwl(0 0 20n {vdd})
+vgnd vss 0 0
+
+* DRIVER INPUT
+* Duty segments in series, each active for its own count of periods: 81%
+* through the precharge and until fully settled, then 70, 81, 90 and 79% for
+* 32 periods each. A pulse width of D*T-50p gives D at the 50% crossings.
+vseg0 in0 0 pulse(0 {vdd} 0 50p 50p {0.81*T-50p} {T} 72)
+vseg1 in1 in0 pulse(0 {vdd} {72*T} 50p 50p {0.70*T-50p} {T} 32)
+vseg2 in2 in1 pulse(0 {vdd} {104*T} 50p 50p {0.81*T-50p} {T} 32)
+vseg3 in3 in2 pulse(0 {vdd} {136*T} 50p 50p {0.90*T-50p} {T} 32)
+vseg4 in4 in3 pulse(0 {vdd} {168*T} 50p 50p {0.79*T-50p} {T} 32)
+rin in4 drvin 50
+xdrv vdd vss drvin pwm driver
+cgate pwm vss 0.5p
+
+* HOLD AND STROBE THROUGH KIT BUFFERS
+* Precharge through the first 16 periods, as in the warm-up. Each strobe rises 31 periods after
+* its segment starts and stays high for one period.
+vhold holdsrc 0 pwl(0 {vdd} {16*T} {vdd} {16*T+50p} 0)
+rhold holdsrc holdin 50
+xbhold hold holdin vdd vss sg13g2_buf_2
+vstrobe strobesrc 0 pwl(0 0
++ {103*T} 0 {103*T+50p} {vdd} {104*T} {vdd} {104*T+50p} 0
++ {135*T} 0 {135*T+50p} {vdd} {136*T} {vdd} {136*T+50p} 0
++ {199*T} 0 {199*T+50p} {vdd} {200*T} {vdd} {200*T+50p} 0)
+rstrobe strobesrc strobein 50
+xbstrobe strobe strobein vdd vss sg13g2_buf_2
+
+* DETECTOR AND LOGIC LOAD
+xdet vdd vss pwm hold strobe high detector
+xload highbuf high vdd vss sg13g2_buf_1
+
+.save v(vdd) v(pwm) v(strobe) v(high) v(xdet.filt2) v(xdet.ref2) v(xdet.vref)
+
+.control
+set num_threads=1
+tran 0.5n 1428n
+
+let vfinal = v(vdd)[length(v(vdd))-1]
+let half = vfinal/2
+let tp = 7.142857e-9
+
+* SETTLING OF THE 70 TO 81% STEP
+* The step starts at period 104 and is strobed at period 135. The residual
+* takes the filter output averaged over the period before the strobe, which
+* keeps ripple and latch kickback out, against the value the filter had
+* settled to at 81% before period 72. The period before the step is left out
+* because the strobe at period 103 disturbs it.
+let filt_final = -1
+let filt_before = -1
+let filt_end = -1
+let ripple = -1
+let t_a = 71*tp
+let t_b = 72*tp
+meas tran filt_final avg v(xdet.filt2) from=$&t_a to=$&t_b
+meas tran ripple pp v(xdet.filt2) from=$&t_a to=$&t_b
+let t_a = 102*tp
+let t_b = 103*tp
+meas tran filt_before avg v(xdet.filt2) from=$&t_a to=$&t_b
+let t_a = 134*tp
+let t_b = 135*tp
+meas tran filt_end avg v(xdet.filt2) from=$&t_a to=$&t_b
+let residual_pct = 100*(filt_end - filt_final)/(filt_before - filt_final)
+let ripple_mv = 1000*ripple
+let valid = (filt_before gt 0) & (filt_end gt 0) & (filt_final gt 0) & (ripple gt 0)
+
+* DECISIONS
+* The strobe at 70% only sets high low, so that both later strobes toggle
+* it. The 81% strobe after 70% and the 79% strobe after 90% are counted.
+* high is read 5 ns after each strobe, ahead of the next clock edge, and the
+* delay is taken on the correct decisions only.
+compose strobe_cycle values 103 135 199
+compose expected values 0 1 0
+compose counted values 0 1 1
+let decision_errors = 0
+let decide_max = 0
+let k = 0
+while k lt 3
+  let t_strobe = strobe_cycle[k]*tp
+  let t_read = t_strobe + 5e-9
+  let level = -1
+  meas tran level find v(high) at=$&t_read
+  if level lt 0
+    let valid = 0
+  end
+  if counted[k] gt 0.5
+    if (level gt half) ne (expected[k] gt 0.5)
+      let decision_errors = decision_errors + 1
+    else
+      let delay = -1
+      meas tran delay trig v(strobe) val=$&half rise=1 td=$&t_strobe targ v(high) val=$&half cross=1 td=$&t_strobe
+      if delay lt 0
+        let valid = 0
+      end
+      if delay gt decide_max
+        let decide_max = delay
+      end
+    end
+  end
+  let k = k + 1
+end
+let decide_ns = 1e9*decide_max
+
+if valid gt 0.5
+  echo "residual_pct = $&residual_pct"
+  echo "decision_errors = $&decision_errors"
+  echo "ripple_mv = $&ripple_mv"
+  echo "decide_ns = $&decide_ns"
+else
+  echo "a measurement found no event"
+end
+.endc
+.end

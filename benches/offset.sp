@@ -1,0 +1,56 @@
+comparator offset and hysteresis on a slow triangle
+.include spice/bias.spice
+.include spice/comparator.spice
+.include spice/driver.spice
+
+* SUPPLY AND REFERENCES
+vsup vdd 0 pwl(0 0 20n {vdd})
+vgnd vss 0 0
+vvbot vbot_source 0 pwl(0 0 20n 0.1)
+rvbot vbot_source vbot 20
+
+* INPUTS
+* env sits at 0.2 V. The ramp pin rises from 0.18 to 0.22 V and falls back,
+* 40 mV in 1.6 us each way. The comparator's own delay then shifts each trip
+* point by about 0.1 mV in opposite directions, which cancels in the offset.
+venv env_source 0 0.2
+renv env_source env 100
+vtri tri_source 0 pwl(0 0.18 400n 0.18 2000n 0.22 3600n 0.18)
+rtri tri_source ramp 100
+
+* DEVICE UNDER TEST
+xbias vdd vss vbot pgate pcasc ngate bias
+xcmp vdd vss env ramp vss pgate ngate out comparator
+xdrv vdd vss out pwm driver
+cgate pwm vss 0.5p
+
+.save v(vdd) v(env) v(ramp) v(out)
+
+.control
+set num_threads=1
+tran 0.2n 3600n
+
+let half = v(vdd)[length(v(vdd))-1]/2
+
+* TRIP POINTS
+* out falls as the ramp pin passes env on the way up, and rises on the way
+* down. Each trip is read as the pin difference at the crossing.
+let t_up = -1
+let t_down = -1
+meas tran t_up when v(out)=$&half fall=1 from=400n to=2000n
+meas tran t_down when v(out)=$&half rise=1 from=2000n to=3600n
+let valid = (t_up gt 0) & (t_down gt 0)
+if valid gt 0.5
+  meas tran up_ramp find v(ramp) at=$&t_up
+  meas tran up_env find v(env) at=$&t_up
+  meas tran down_ramp find v(ramp) at=$&t_down
+  meas tran down_env find v(env) at=$&t_down
+  let offset_mv = 1000*((up_ramp - up_env) + (down_ramp - down_env))/2
+  let hysteresis_mv = 1000*((up_ramp - up_env) - (down_ramp - down_env))
+  echo "offset_mv = $&offset_mv"
+  echo "hysteresis_mv = $&hysteresis_mv"
+else
+  echo "a trip point was not found"
+end
+.endc
+.end

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The architecture was reviewed before any design work by reviewers who had only
+the requirements and the plan. Each finding below comes with a failing case that
+was worked by hand, the fix that went into the plan, and the bench or run that
+covers it. A second round of cases followed the first circuits.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A delay in series with the blanking input lets the comparator recover
+       before blank arrives, so pwm pulses for 0.1 to 0.2 ns inside its low
+       time at ss_hot, 50 to 85% duty.
+     - blocks pulses and skew
+     - blank = rst OR delayed rst, so only the end of blanking is delayed.
+       blank leaves at least 0.15 ns of the 1.07 ns low time at 85%.
+     - pwm bench, bad_pulses at every corner; edges bench at 85%
+   * - 2
+     - The NOR and an even chain into 0.5 pF take 0.35 to 0.39 ns at the slow
+       corner, and a comparator sized for offset another 0.43 ns, about 0.7 ns
+       against the 0.6 ns limit.
+     - blocks crossing delay
+     - NOR and chain budgeted at 0.35 ns, comparator at 0.2 ns with up to
+       1.2 mW, a clamped low-gain first stage, and the comparator proven at
+       ss_hot before the rest.
+     - edges bench, delay_max_ps at every corner
+   * - 3
+     - Resistor and capacitor spread plus the resistor's temperature
+       coefficient need 0.80 to 1.23 times the typical current. With typical
+       at code 28 and the constant term moving by 3%, ff_cold falls below
+       code 0 or ss_hot reaches 62 to 63.
+     - blocks calibration code
+     - Typical centred at code 30, cascoded ramp source, constant term held
+       within 1.5% between corners, bias OTA offset 1 mV sigma. A
+       clock-switched capacitor bias is the fallback.
+     - pwm bench, cal_code at every corner
+   * - 4
+     - The ramp current through a 50 to 100 ohm reset switch and the residual
+       charge injection leave a start step of 2.5 to 6 mV, and the plan had
+       its sign wrong in the duty equation.
+     - eats the margin at 15%
+     - Ramp current steered into vbot during reset, start step budgeted as a
+       signed term and subtracted in the duty equation.
+     - edges bench, start_step_mv at every corner
+   * - 5
+     - Two 35 ns sections with R2 = 4 R1 leave 3.8% of a code step (6.9% at
+       the wcs corners) at the strobe, about two thirds of a step at bit 4.
+     - eats gain margin
+     - Sections of about 30 ns with R2 at least 8 R1, strobe in the last
+       cycle of each bit.
+     - detector bench at every corner
+   * - 6
+     - A sigma from 20 seeds spreads by about 16%, so a design at exactly
+       2.0 mV fails the offset row about half the time.
+     - eats offset margin
+     - Design target 1.5 mV, pair at least 8 um² a device, loads 6 um².
+     - offset bench on 20 seeds
+   * - 7
+     - A clock that starts late, or a bias still settling at reset release,
+       leaves the filter far from its average at the first strobe, and a wrong
+       first bit leaves the code up to 5 off.
+     - minor at the corners, gross for a part that is hit
+     - Precharge held by the synchronised reset and through 16 cycles of
+       warm-up, which brings calibration to 211 cycles (1.507 us).
+     - not built yet (start-up run with a late clock)
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With typical at code 30, ss_hot needs code 59. Bias OTA and comparator
+       offset (1.4% of current together) and the allowed 1.5% shift of the
+       constant term can push a mismatched ss_hot part to code 63.
+     - blocks calibration code on seeds
+     - Open. A clock-switched capacitor bias, which cancels the resistor and
+       capacitor spread, is the candidate, and the model's seeds must carry
+       bias, mirror, comparator and latch mismatch.
+     - pending
+   * - 2
+     - A bump after the fall that stays below 50% leaves one edge pair per
+       period and both rails reached, so the first definition of a bad pulse
+       missed it.
+     - hides a runt on every period
+     - A period is good only when pwm goes low, through the middle, high,
+       through the middle and low again, exactly once. Any other excursion
+       more than 10% of vdd from a rail is a bad pulse.
+     - pwm bench, bad_pulses; measurement tests with a runt and a dip
+   * - 3
+     - Calibrated at -40 C and run at 105 C, the rppd drift of 2.5% moves 85%
+       duty by 2.1%, and with the search step and the latch error the error
+       reaches about 5%.
+     - blocks duty error over temperature
+     - Open. The bias resistor's temperature coefficient is to be compensated
+       and the drift of the constant term budgeted, with a run that holds the
+       code found at one end of the range while measuring at the other.
+     - pending

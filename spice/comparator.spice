@@ -1,0 +1,66 @@
+.subckt comparator vdd vss env ramp blank pgate ngate out
+
+* LOCAL TAIL BIAS
+* The tails mirror a local diode, so their 1 pF of gate hangs on this node
+* and not on the shared pgate line, which would slow the bias loop.
+xref ptail ngate vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ; two ngate units, 20 uA
+xdiode ptail ptail vdd vdd sg13_lv_pmos w=8u l=0.25u ng=2 ; 20 uA reference of the tails
+
+* INPUT STAGE
+* Resistor loads keep the pair's drain node light, so the stage settles in
+* about 0.1 ns behind the 28 mV/ns ramp; rppd matches far better than MOS
+* loads of the same capacitance.
+xtail1 tail1 ptail vdd vdd sg13_lv_pmos w=160u l=0.25u ng=20 ; 20 references, 400 uA
+xinr a1r ramp tail1 tail1 sg13_lv_pmos w=96u l=0.2u ng=24 ; 8.3 um2 for 0.8 mV pair sigma
+xine a1e env tail1 tail1 sg13_lv_pmos w=96u l=0.2u ng=24 ; matches xinr
+xr1r a1r vss vss rppd w=2u l=11u ; 1.4 kohm, output common mode 0.28 V
+xr1e a1e vss vss rppd w=2u l=11u ; matches xr1r
+
+* SECOND STAGE
+xtail2 tail2 ptail vdd vdd sg13_lv_pmos w=120u l=0.25u ng=15 ; 300 uA
+xm2r b2r a1r tail2 tail2 sg13_lv_pmos w=16u l=0.2u ng=4 ; offset divided by the first gain of 3.5
+xm2e b2e a1e tail2 tail2 sg13_lv_pmos w=16u l=0.2u ng=4 ; matches xm2r
+xr2r b2r vss vss rppd w=2u l=11u ; 1.4 kohm, common mode 0.28 V
+xr2e b2e vss vss rppd w=2u l=11u ; matches xr2r
+
+* THIRD STAGE
+xtail3 tail3 ptail vdd vdd sg13_lv_pmos w=60u l=0.25u ng=8 ; 150 uA
+xm3r c3r b2r tail3 tail3 sg13_lv_pmos w=8u l=0.13u ng=2 ; small, its offset is divided by about 9
+xm3e c3e b2e tail3 tail3 sg13_lv_pmos w=8u l=0.13u ng=2 ; matches xm3r
+xr3r c3r vss vss rppd w=1u l=11u ; 2.8 kohm, common mode 0.28 V
+xr3e c3e vss vss rppd w=1u l=11u ; matches xr3r
+
+* OUTPUT STAGE
+* A pair into an nMOS mirror turns the difference into one rail-to-rail
+* node (stop) without a threshold of its own: stop rises as the ramp passes env.
+xtail4 tail4 ptail vdd vdd sg13_lv_pmos w=80u l=0.25u ng=10 ; 200 uA slews stop at about 8 V/ns
+xm4r mirror c3e tail4 tail4 sg13_lv_pmos w=8u l=0.13u ng=2
+xm4e stop c3r tail4 tail4 sg13_lv_pmos w=8u l=0.13u ng=2 ; matches xm4r
+xmd mirror mirror vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmo stop mirror vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; matches xmd
+
+* BLANKING NOR
+* The blank pMOS sits next to the output, so its inner node is already at vdd
+* when blank falls and the rising edge waits on one device only.
+xnp1 nor stop vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; rise path shared with xnp2
+xnp2 out blank nor vdd sg13_lv_pmos w=6u l=0.13u ng=1
+xnn1 out stop vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; fall path, the timed edge
+xnn2 out blank vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* WIRE LOADS
+cw_ptail ptail vss 10f
+cw_tail1 tail1 vss 8f
+cw_a1r a1r vss 3f
+cw_a1e a1e vss 3f
+cw_tail2 tail2 vss 4f
+cw_b2r b2r vss 2f
+cw_b2e b2e vss 2f
+cw_tail3 tail3 vss 3f
+cw_c3r c3r vss 2f
+cw_c3e c3e vss 2f
+cw_tail4 tail4 vss 3f
+cw_mirror mirror vss 1f
+cw_stop stop vss 2f
+cw_nor nor vss 1f
+cw_out out vss 2f
+.ends

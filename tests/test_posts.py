@@ -1,0 +1,84 @@
+import numpy as np
+import pytest
+
+import supply_step_post
+from measure import MeasureError
+from test_measure import PERIOD, VDD, pulse_train
+
+
+def with_supply_steps(duties, supplies):
+    wave = pulse_train(duties, periods_each=14)
+    time = wave["time"]
+    vdd = np.full_like(time, VDD)
+    for index, supply in enumerate(supplies):
+        vdd[time >= 14 * index * PERIOD] = supply
+    wave["v(vdd)"] = vdd
+    wave["v(pwm)"] = wave["v(pwm)"] * vdd / VDD
+    wave["v(clk)"] = wave["v(clk)"] * vdd / VDD
+    wave["v(done)"] = np.where(time > 0.5 * PERIOD, vdd, 0.0)
+    wave["v(env)"][time < 1 * PERIOD] = 0.26
+    return wave
+
+
+def test_duty_shift_of_known_segments():
+    wave = with_supply_steps([0.50, 0.52, 0.47], [1.2, 1.08, 1.32])
+    segments = supply_step_post.segment_duties(wave)
+    assert [round(s, 2) for s, _ in segments] == [1.2, 1.08, 1.32]
+    assert [d for _, d in segments] == pytest.approx([0.50, 0.52, 0.47], abs=3e-4)
+
+
+def test_no_done_fails():
+    wave = with_supply_steps([0.5, 0.5], [1.2, 1.08])
+    wave["v(done)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError):
+        supply_step_post.segment_duties(wave)
+
+
+# EDGES
+
+import edges_post
+from test_measure import STEP, trapezoid
+
+
+def edges_wave(t_rise, t_fall, periods=3, env=0.2, slope=28e6):
+    time = np.arange(0, periods * PERIOD, STEP)
+    wave = {name: np.zeros_like(time) for name in ["v(clk)", "v(rst)", "v(blank)", "v(ramp)", "v(pwm)"]}
+    wave.update({"time": time, "v(vdd)": np.full_like(time, VDD), "v(vbot)": np.full_like(time, 0.1),
+                 "v(env)": np.full_like(time, env)})
+    for period in range(periods):
+        start = period * PERIOD + 0.1e-9
+        rst_end = start + 0.3e-9
+        cross = rst_end + (env - 0.1) / slope
+        wave["v(clk)"] += trapezoid(time, start, start + PERIOD / 2, edge=50e-12)
+        wave["v(rst)"] += trapezoid(time, start + 0.02e-9, rst_end)
+        wave["v(blank)"] += trapezoid(time, start, rst_end + 0.4e-9)
+        wave["v(pwm)"] += trapezoid(time, rst_end + t_rise, cross + t_fall, edge=100e-12)
+        inside = (time >= rst_end) & (time < start + PERIOD)
+        wave["v(ramp)"][inside] = 0.1 + slope * (time[inside] - rst_end)
+        wave["v(ramp)"][(time >= start) & (time < rst_end)] = 0.1
+    wave["v(ramp)"][time < 0.1e-9] = 0.1
+    return wave
+
+
+def test_edge_figures_of_a_known_period():
+    wave = edges_wave(t_rise=0.6e-9, t_fall=0.7e-9)
+    figures = edges_post.period_figures(wave, 0.1e-9, PERIOD + 0.1e-9)
+    assert figures["t_rise"] == pytest.approx(0.6e-9, abs=3e-12)
+    assert figures["t_fall"] == pytest.approx(0.7e-9, abs=3e-12)
+    assert figures["edge"] == pytest.approx(80e-12, abs=3e-12)
+    assert figures["step"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["slope"] == pytest.approx(28e6, rel=1e-3)
+    assert not figures["cut"]
+
+
+def test_fall_after_the_next_blank_is_cut():
+    wave = edges_wave(t_rise=0.6e-9, t_fall=0.7e-9, env=0.29)
+    figures = edges_post.period_figures(wave, 0.1e-9, PERIOD + 0.1e-9)
+    assert figures["cut"]
+
+
+def test_no_crossing_fails():
+    wave = edges_wave(t_rise=0.6e-9, t_fall=0.7e-9)
+    wave["v(env)"][:] = 0.5
+    with pytest.raises(MeasureError):
+        edges_post.period_figures(wave, 0.1e-9, PERIOD + 0.1e-9)

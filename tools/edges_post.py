@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import numpy as np
+
+from measure import (MeasureError, clock_periods, crossings, edge_time, first_after, level_crossings,
+                     mean_over, read_wrdata, stable_runs, start_step)
+
+POWER_UP = 100e-9     # s, before the first period judged
+SETTLE = 2            # periods skipped after each envelope step
+FIT_FROM = 0.5e-9     # s after the end of rst
+FIT_TO = 3.0e-9
+
+
+def period_figures(wave, start, end):
+    time, vdd = wave["time"], wave["v(vdd)"]
+    rst_end = first_after(level_crossings(time, wave["v(rst)"], vdd, 0.5, -1), start, end)
+    if rst_end is None:
+        raise MeasureError(f"no end of rst in the period at {start:.4g} s")
+    rise = first_after(level_crossings(time, wave["v(pwm)"], vdd, 0.5, +1), rst_end, end)
+    cross = first_after(crossings(time, wave["v(ramp)"] - wave["v(env)"], +1), rst_end, end)
+    if rise is None or cross is None:
+        raise MeasureError(f"no pwm rise or no ramp crossing in the period at {start:.4g} s")
+    fall = first_after(level_crossings(time, wave["v(pwm)"], vdd, 0.5, -1), cross, end + 1e-9)
+    if fall is None:
+        raise MeasureError(f"no pwm fall after the crossing at {cross:.4g} s")
+
+    # a fall that comes after the next blank has started was made by the blank
+    blank = first_after(level_crossings(time, wave["v(blank)"], vdd, 0.5, +1), cross)
+    cut = blank is not None and blank < fall
+
+    edges = [edge_time(time, wave["v(pwm)"], vdd, rst_end, +1), edge_time(time, wave["v(pwm)"], vdd, cross, -1)]
+    if None in edges:
+        raise MeasureError(f"a pwm edge does not reach 10 and 90% in the period at {start:.4g} s")
+    step, slope = start_step(time, wave["v(ramp)"], wave["v(vbot)"], rst_end, FIT_FROM, FIT_TO)
+    return {"t_rise": rise - rst_end, "t_fall": fall - cross, "edge": max(edges), "step": step, "slope": slope,
+            "cut": cut}
+
+
+def main():
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "edges.dat")
+    try:
+        wave = read_wrdata(path, ["v(clk)", "v(rst)", "v(blank)", "v(ramp)", "v(vbot)", "v(env)", "v(pwm)", "v(vdd)"])
+        periods = [p for p in clock_periods(wave["time"], wave["v(clk)"], wave["v(vdd)"]) if p[0] >= POWER_UP]
+        envs = [mean_over(wave["time"], wave["v(env)"], *p) for p in periods]
+        judged = [index for first, last in stable_runs(envs, 1e-3) for index in range(first + SETTLE, last)]
+        if len(judged) < 9:
+            raise MeasureError(f"only {len(judged)} settled periods")
+        figures = [period_figures(wave, *periods[index]) for index in judged]
+    except MeasureError as error:
+        print(f"edges_post: {error}", file=sys.stderr)
+        return 1
+
+    t_fall = np.array([f["t_fall"] for f in figures])
+    t_rise = np.array([f["t_rise"] for f in figures])
+    print(f"t_rise_ps = {1e12 * t_rise.max():.1f}")
+    print(f"delay_max_ps = {1e12 * t_fall.max():.1f}")
+    print(f"delay_skew_ps = {1e12 * np.abs(t_fall - t_rise).max():.1f}")
+    print(f"edge_max_ps = {1e12 * max(f['edge'] for f in figures):.1f}")
+    steps = np.array([f["step"] for f in figures])
+    print(f"start_step_mv = {1e3 * steps[np.argmax(np.abs(steps))]:.3f}")
+    print(f"slope_mv_ns = {1e-6 * np.mean([f['slope'] for f in figures]):.3f}")
+    print(f"cut_pulses = {sum(f['cut'] for f in figures)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

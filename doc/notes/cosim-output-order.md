@@ -1,0 +1,16 @@
+# d_cosim output order
+
+We expected ngspice's d_cosim with Icarus to drop the top bit of an output
+vector and shift the rest by one node, and first wrapped the calibration logic
+with a constant spare bit on top of its output.
+
+A 1.6 us run of the wrapped logic alone in ngspice 45 (clock, reset and a
+detector input from sources, outputs through dac_bridge) showed the opposite:
+the ten listed nodes took out[9:0] one to one, most significant first, so the
+spare landed on the first node and every other signal sat one node late (hold
+read as trim5).
+
+Fix: the wrapper's output is exactly {done, strobe, hold, trim[5:0]} with no
+spare, listed most significant first. The same run then showed hold falling
+18 cycles after reset release, strobes in the last cycle of each bit, and done
+211 cycles after release.
