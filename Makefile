@@ -16,6 +16,7 @@ build/rtl/scaduty_cal: rtl/scaduty_cal.sv rtl/scaduty_cal_cosim.sv
 # MAIN JOB
 pwm: rtl
 	signoff sim $(CONFIG) pwm --corner tt
+	@cat build/signoff/scaduty.sim.pwm/spec/pwm/tt/post.log
 
 # TESTS
 test:

@@ -73,7 +73,8 @@ First round
      - minor at the corners, gross for a part that is hit
      - Precharge held by the synchronised reset and through 16 cycles of
        warm-up, which brings calibration to 211 cycles (1.507 us).
-     - not built yet (start-up run with a late clock)
+     - not built yet; the start-up run with a late clock is on the pending
+       list (late_clock_start)
 
 Second round
 ------------
@@ -92,10 +93,11 @@ Second round
        offset (1.4% of current together) and the allowed 1.5% shift of the
        constant term can push a mismatched ss_hot part to code 63.
      - blocks calibration code on seeds
-     - Open. A clock-switched capacitor bias, which cancels the resistor and
-       capacitor spread, is the candidate, and the model's seeds must carry
-       bias, mirror, comparator and latch mismatch.
-     - pending
+     - Still open. The first cut lands ss_hot at code 51 and ff_cold at 10
+       without mismatch. A clock-switched capacitor bias, which cancels the
+       resistor and capacitor spread, is the candidate, and the model's seeds
+       must carry bias, mirror, comparator and latch mismatch.
+     - pwm bench, cal_code at every corner; listed as trim_margin_mismatch
    * - 2
      - A bump after the fall that stays below 50% leaves one edge pair per
        period and both rails reached, so the first definition of a bad pulse
@@ -110,7 +112,8 @@ Second round
        duty by 2.1%, and with the search step and the latch error the error
        reaches about 5%.
      - blocks duty error over temperature
-     - Open. The bias resistor's temperature coefficient is to be compensated
-       and the drift of the constant term budgeted, with a run that holds the
-       code found at one end of the range while measuring at the other.
-     - pending
+     - Still open. The bias resistor's temperature coefficient is to be
+       compensated and the drift of the constant term budgeted, with a run
+       that holds the code found at one end of the range while measuring at
+       the other.
+     - listed as temperature_drift

@@ -44,7 +44,7 @@ xmo stop mirror vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; matches xmd
 * when blank falls and the rising edge waits on one device only.
 xnp1 nor stop vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; rise path shared with xnp2
 xnp2 out blank nor vdd sg13_lv_pmos w=6u l=0.13u ng=1
-xnn1 out stop vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; fall path, the timed edge
+xnn1 out stop vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ; timed edge, 5u sets the driver fanout near 5
 xnn2 out blank vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * WIRE LOADS

@@ -1,46 +1,62 @@
-# Comparator delay at ss_hot
+# Comparator delay
 
 ## Design
 
-The comparator is a pMOS pair on a 500 uA tail into diode loads with a cross-coupled pair at 0.83 of the diode strength. Both load currents are mirrored onto the second-stage node, and a half-size copy of the pMOS mirror and of its nMOS feed forms a threshold stage that switches where the second-stage node equals the mirror gate. The NOR with blank follows, then the two-stage driver into 0.5 pF. Static power at tt is 1.10 mW.
+The comparator is a chain of four pMOS-input stages and the blanking NOR. The
+first three stages are differential pairs into rppd loads, which put far less
+capacitance on each node than MOS loads of the same matching. The fourth is a
+pair into an nMOS mirror that turns the difference into one node (stop). The
+tails mirror a local diode fed by two ngate units, so their gate area sits on a
+local node and not on the shared pgate line.
+
+Each resistor-loaded stage's common mode must stay near 0.3 V or below, or the
+next pMOS pair loses its tail headroom at 1.08 V. That caps each stage's gain
+near 4, so the chain needs three such stages before the output stage.
 
 ## Result
 
-The delay budget is not met. On a standalone schematic testbench (ramp rising at 28 mV/ns through 100 ohm, env through 100 ohm, 10 uA into a unit pMOS standing in for the bias, real driver into 0.5 pF) the figures at env = 0.20 V were, from the ramp crossing:
+Crossing of env by the ramp to pwm 50% falling, edges bench with the real bias,
+pulse and ramp, code set for 28 mV/ns, schematic, 2026-12-19:
 
-| corner | to pwm falling | to threshold-stage output | then NOR | then driver |
+| corner | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- |
-| ss_hot | 1.37 ns | 1.03 ns | 0.15 ns | 0.20 ns |
-| ss_cold | 1.20 ns | 0.88 ns | 0.13 ns | 0.19 ns |
-| tt | 1.15 ns | 0.92 ns | 0.10 ns | 0.13 ns |
-| ff_cold | 0.99 ns | 0.83 ns | 0.08 ns | 0.09 ns |
+| t_fall | 747 ps | 912 ps | 822 ps | 638 ps |
 
-The budget is 0.2 ns to the NOR input and 0.55 ns in all. The NOR and driver together stay within their 0.35 ns. At 85% duty the crossing comes 6.37 ns after the clock edge, so with 1.37 ns of delay the comparator never fires before the next reset at ss_hot. The next blank ends the pulse instead.
+The limit is 600 ps at every corner, and the plan's target 550 ps at ss_hot.
+The row stays open. On a private bench (ideal ramp at 28 mV/ns, real driver into
+0.5 pF) the time at tt splits as first stage 150 ps, second and third 50 ps,
+output stage and NOR 390 ps, driver 140 ps. The output stage only switches fully
+once its input has moved about 100 mV, which the 30-fold gain ahead of it takes
+most of that time to supply.
 
-The edges testbench with the real bias, pulse and ramp blocks at code 30 shows what this does to the pulse train at tt:
+## Designs tried
 
-| env | rst end | blank end | crossing | pwm rise | pwm fall |
-| --- | --- | --- | --- | --- | --- |
-| 0.13 V | 0.56 ns | 0.86 ns | 1.38 ns | none | none |
-| 0.20 V | 0.56 ns | 0.86 ns | 3.94 ns | 1.11 ns | 5.15 ns |
-| 0.27 V | 0.56 ns | 0.86 ns | 6.61 ns | 1.07 ns | next blank |
-
-Times are from the rising clock edge. At 15% the reset leaves the ramp at most 30 mV below env for about 1 ns, which is shorter than the comparator takes to swing back, so its output is still high when blank ends and every pulse is missing. At 85% it fires after the period has ended, so blank ends every pulse. Only the 50% segment gives a crossing delay (1.21 ns at tt).
-
-## Cause
-
-The ramp moves 28 mV/ns, so every stage sees a slow input and lags it by about its own gain over its gain-bandwidth. The first-stage node carries about 20 um² of L = 0.5 um gate (diode, cross-coupled device, second-stage mirror and threshold copy), which the offset needs, against 3.3 mS of pair gm at ss_hot. Once the threshold stage moves it swings from 20 to 80% in 0.17 ns, so most of the 1.03 ns is the lag of the first two stages behind the ramp.
-
-The trade between offset and delay was measured on three sizings, each at 400 to 500 uA of tail current and within the 1.2 mW comparator budget:
-
-| first-stage loads | pair | crossing to pwm, ss_hot | offset sigma, 20 seeds, tt |
+| # | design | t_fall, private bench, ss_hot | offset sigma, 20 seeds, tt |
 | --- | --- | --- | --- |
-| 0.8 um² at L = 0.13 um | 8.3 um² | 0.94 ns | 4.2 mV |
-| 6 and 4 um² at L = 0.5 um | 8.3 um² | 1.18 ns | 2.1 mV |
-| 6 and 5 um² at L = 0.5 um (kept) | 12.5 um² | 1.37 ns | 1.5 mV |
+| 1 | pair into diode and cross-coupled nMOS loads, mirrored second stage, threshold copy, NOR | 1.37 ns | 1.49 mV |
+| 2 | three pMOS stages (two on rppd loads, one into a mirror), 64/0.13 um pair | 0.86 ns | not run |
+| 3 | four stages as now, all L = 0.13 um, 1.2 mA of tails | 0.72 ns | 2.46 mV |
+| 4 | four stages, first two at L = 0.2 um, 96/0.2 um pair (kept, tails later moved to a local reference and trimmed to 1.27 mA) | 0.84 ns | 1.17 mV |
 
-Even the fastest sizing, which misses the offset limit by a factor of two, is 0.4 ns over budget. More tail current moved the delay by about 8% per 100 uA and runs into the power budget. Stronger positive feedback in the loads raises the first-stage gain at the same capacitance, so the delay did not improve (0.91 to 0.98 ns over cross-coupled ratios of 0.5 to 0.92 on the fastest sizing, before wire loads).
+Design 1 spent its time on the first-stage node, which carried about 20 um² of
+L = 0.5 um load gate for offset. Design 3 was the fastest, but its offset
+missed the limit. The kit's MOS mismatch holds an absolute length sigma of 2 nm
+a device, so L = 0.13 um devices mismatch far more than their area suggests.
+Moving the first two stages to L = 0.2 um and doubling the pair brought the
+offset to 1.17 mV at the cost of 0.12 ns.
+
+## Failure: tails on pgate
+
+Design 4 first took its tail bias straight from pgate with about 1 mm of
+L = 0.5 um gate. That put about 4 pF on pgate, which slowed the bias loop so much
+that the ramp slope still rose from 21 to 35 mV/ns between 100 and 300 ns after
+power-up (edges bench, tt). The slope read by the edges bench's first run was
+then far too low, and it set code 63. The tails now mirror a local diode at
+L = 0.25 um, and the slope is steady from 100 ns.
 
 ## What would close it
 
-The sizing kept here meets the offset row. Closing the delay needs a change of architecture rather than of sizes, for example an offset trim on a small fast pair (the 0.94 ns sizing with trim would still need a faster second stage), or a steeper ramp. Either change needs its own review.
+Further speed needs a different output stage rather than more gain stages, for
+example a regenerative stage with a small deliberate hysteresis, or a faster
+single-ended conversion. Both change the comparator's structure and its offset
+budget.

@@ -2,23 +2,35 @@
 
 ## Design
 
-The pair is 12.5 um² a device, the diode loads 6 um² and the cross-coupled devices 5 um², all as separate instances. The cross-coupled pair raises the first-stage gain, so the second-stage mirrors add little and the threshold stage nothing. The offset testbench holds env at 0.20 V, sweeps the other input from 0.18 to 0.22 V and back over 3.2 us, and reads both trip points.
+Offset is set mainly by the first two stages. The input pair is 96/0.2 um a
+device (19 um²), its rppd loads 22 um² each, and the second pair 16/0.2 um.
+Every matched device is its own instance.
 
 ## Result
 
-On 20 mismatch seeds at tt the offset sigma is 1.49 mV (limit 2 mV, design target 1.5 mV), with offsets from -2.3 to 2.6 mV and 0.25 mV of hysteresis from the sweep rate. An earlier run against a previous version of the bias block gave 1.40 mV on the same seeds, so the figure moves by about 0.1 mV with the seeds' draw.
+On 20 mismatch seeds at tt (offset bench, schematic, 2026-12-19) the offset
+sigma is 1.17 mV against 2 mV, with the plan's design target at 1.5 mV.
 
-A DC run that shifts each device's gate by 1 mV, weighted by 2.2 mV·um (pMOS) and 3.9 mV·um (nMOS), predicted 1.43 mV and agrees with the seeds. Its split at tt:
+An earlier sizing of the same chain was split by switching off the mismatch of
+all but one group of devices (mm_ok = 0), on the same 20 seeds:
 
-| devices | input-referred sigma |
+| devices with mismatch | sigma |
 | --- | --- |
-| input pair | 0.88 mV |
-| diode loads | 0.75 mV |
-| cross-coupled loads | 0.73 mV |
-| second-stage nMOS mirrors | 0.38 mV |
-| second-stage pMOS mirror | 0.19 mV |
-| threshold stage and NOR | below 0.01 mV |
+| first stage (pair and loads) | 1.30 mV |
+| second stage | 0.83 mV |
+| third and output stages | 1.19 mV |
 
-## Failure and fix
+## Failure: short devices
 
-The fastest sizing tried had 0.8 um² loads at L = 0.13 um and gave 4.2 mV sigma on the same 20 seeds, because each load's mismatch reaches the input at nearly the ratio of its gm to the pair's. Loads of 6 um² with a 4 um² cross-coupled pair brought it to 2.1 mV. The kept sizing adds pair area and a 4 um² pMOS mirror at L = 0.25 um for 1.5 mV. Each step cost delay, which the note on comparator delay tabulates.
+With every stage at L = 0.13 um and a 64/0.13 um pair (8.3 um², above the
+plan's 8 um²), the sigma was 2.46 mV. The kit draws an absolute length
+mismatch of 2 nm for each device, which is 1.5% of L at 0.13 um whatever the
+width, so area alone did not set the offset. The first two stages moved to
+L = 0.2 um and the pair to 19 um².
+
+## Failure: MOS loads
+
+The first comparator used diode and cross-coupled nMOS loads. With 0.8 um²
+loads at L = 0.13 um its sigma was 4.2 mV, and the 6 um² loads that brought it to
+1.5 mV made it far too slow (doc/notes/comparator-delay.md). rppd loads of
+22 um² mismatch by about 0.3%, which adds only about 0.3 mV at the input.

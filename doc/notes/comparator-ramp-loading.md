@@ -17,3 +17,9 @@ The edges testbench at tt, code 30 and env = 0.20 V was run twice: once as writt
 | intercept at rst end | 6.1 mV | 2.5 mV |
 
 The pair lowers the slope by about 9%, which the trim absorbs, and adds about 3.6 mV to the start step as extrapolated from 1 to 2 ns. That is more than the ±1.5 mV allowed for the start step, and it comes from the comparator rather than from the reset switch. A smaller pair would reduce it but costs offset, as the note on comparator offset shows.
+
+With the present comparator (96/0.2 um pair) the edges bench reads a start step
+of 4.7 to 6.7 mV over the four corners (2026-12-19), against 0.3 to 0.8 mV for
+the ramp with a 100 fF stand-in. The step grows with env, since the pair's
+tail node has further to recover after each reset. It stays open in
+signoff/pending.

@@ -16,3 +16,7 @@ The first version drove a plain inverter from the second-stage output. The inver
 | ff_cold | -1.1 mV | 0.2 mV |
 
 The 8.6 mV spread of the plain inverter is about 4% of duty, well beyond the ±1.5% that the constant duty term may move between corners, and the early trip also made the delay look about 0.35 ns shorter than it was at ss_hot. With the threshold copy the spread is 1.6 mV on that sizing. On the sizing kept the static trip lies between -0.04 and 0.14 mV at the four corners.
+
+The comparator that replaced this design has no threshold stage. Its output
+stage is a pair into an nMOS mirror, whose switching point is the balance of
+its own inputs.
