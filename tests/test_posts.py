@@ -82,3 +82,17 @@ def test_no_crossing_fails():
     wave["v(env)"][:] = 0.5
     with pytest.raises(MeasureError):
         edges_post.period_figures(wave, 0.1e-9, PERIOD + 0.1e-9)
+
+
+def test_summary_picks_the_worst_in_both_orders():
+    early = {"t_rise": 0.50e-9, "t_fall": 0.70e-9, "edge": 90e-12, "step": -3e-3, "slope": 28e6, "cut": False}
+    late = {"t_rise": 0.65e-9, "t_fall": 0.60e-9, "edge": 120e-12, "step": 2e-3, "slope": 30e6, "cut": True}
+    for figures in ([early, late], [late, early]):
+        worst = edges_post.summary(figures)
+        assert worst["delay_max_ps"] == pytest.approx(700)
+        assert worst["t_rise_ps"] == pytest.approx(650)
+        assert worst["delay_skew_ps"] == pytest.approx(200)
+        assert worst["edge_max_ps"] == pytest.approx(120)
+        assert worst["start_step_mv"] == pytest.approx(-3)
+        assert worst["slope_mv_ns"] == pytest.approx(29)
+        assert worst["cut_pulses"] == 1

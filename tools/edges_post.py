@@ -38,6 +38,22 @@ def period_figures(wave, start, end):
             "cut": cut}
 
 
+def summary(figures):
+    """Worst figures over the periods, in the units printed."""
+    t_fall = np.array([f["t_fall"] for f in figures])
+    t_rise = np.array([f["t_rise"] for f in figures])
+    steps = np.array([f["step"] for f in figures])
+    return {
+        "t_rise_ps": 1e12 * t_rise.max(),
+        "delay_max_ps": 1e12 * t_fall.max(),
+        "delay_skew_ps": 1e12 * np.abs(t_fall - t_rise).max(),
+        "edge_max_ps": 1e12 * max(f["edge"] for f in figures),
+        "start_step_mv": 1e3 * steps[np.argmax(np.abs(steps))],
+        "slope_mv_ns": 1e-6 * np.mean([f["slope"] for f in figures]),
+        "cut_pulses": sum(f["cut"] for f in figures),
+    }
+
+
 def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "edges.dat")
     try:
@@ -52,16 +68,8 @@ def main():
         print(f"edges_post: {error}", file=sys.stderr)
         return 1
 
-    t_fall = np.array([f["t_fall"] for f in figures])
-    t_rise = np.array([f["t_rise"] for f in figures])
-    print(f"t_rise_ps = {1e12 * t_rise.max():.1f}")
-    print(f"delay_max_ps = {1e12 * t_fall.max():.1f}")
-    print(f"delay_skew_ps = {1e12 * np.abs(t_fall - t_rise).max():.1f}")
-    print(f"edge_max_ps = {1e12 * max(f['edge'] for f in figures):.1f}")
-    steps = np.array([f["step"] for f in figures])
-    print(f"start_step_mv = {1e3 * steps[np.argmax(np.abs(steps))]:.3f}")
-    print(f"slope_mv_ns = {1e-6 * np.mean([f['slope'] for f in figures]):.3f}")
-    print(f"cut_pulses = {sum(f['cut'] for f in figures)}")
+    for name, value in summary(figures).items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
     return 0
 
 
