@@ -50,7 +50,7 @@ def summary(figures):
         "edge_max_ps": 1e12 * max(f["edge"] for f in figures),
         "start_step_mv": 1e3 * steps[np.argmax(np.abs(steps))],
         "slope_mv_ns": 1e-6 * np.mean([f["slope"] for f in figures]),
-        "cut_pulses": sum(f["cut"] for f in figures),
+        "cut_pulses": int(sum(f["cut"] for f in figures)),
     }
 
 
