@@ -10,18 +10,18 @@ xdiode ptail ptail vdd vdd sg13_lv_pmos w=8u l=0.25u ng=2 ; 20 uA reference of t
 * Resistor loads keep the pair's drain node light, so the stage settles in
 * about 0.1 ns behind the 28 mV/ns ramp; rppd matches far better than MOS
 * loads of the same capacitance.
-xtail1 tail1 ptail vdd vdd sg13_lv_pmos w=160u l=0.25u ng=20 ; 20 references, 400 uA
-xinr a1r ramp tail1 tail1 sg13_lv_pmos w=96u l=0.2u ng=24 ; 8.3 um2 for 0.8 mV pair sigma
+xtail1 tail1 ptail vdd vdd sg13_lv_pmos w=160u l=0.25u ng=20 ; 20 references, 400 uA for the input gm
+xinr a1r ramp tail1 tail1 sg13_lv_pmos w=96u l=0.2u ng=24 ; 19 um2, L above 0.13 um for the length mismatch
 xine a1e env tail1 tail1 sg13_lv_pmos w=96u l=0.2u ng=24 ; matches xinr
 xr1r a1r vss vss rppd w=2u l=11u ; 1.4 kohm, output common mode 0.28 V
 xr1e a1e vss vss rppd w=2u l=11u ; matches xr1r
 
 * SECOND STAGE
-xtail2 tail2 ptail vdd vdd sg13_lv_pmos w=120u l=0.25u ng=15 ; 300 uA
+xtail2 tail2 ptail vdd vdd sg13_lv_pmos w=80u l=0.25u ng=10 ; 200 uA, the rest moved to the output stage
 xm2r b2r a1r tail2 tail2 sg13_lv_pmos w=16u l=0.2u ng=4 ; offset divided by the first gain of 3.5
 xm2e b2e a1e tail2 tail2 sg13_lv_pmos w=16u l=0.2u ng=4 ; matches xm2r
-xr2r b2r vss vss rppd w=2u l=11u ; 1.4 kohm, common mode 0.28 V
-xr2e b2e vss vss rppd w=2u l=11u ; matches xr2r
+xr2r b2r vss vss rppd w=2u l=16.5u ; 2.1 kohm keeps the common mode of the 300 uA version
+xr2e b2e vss vss rppd w=2u l=16.5u ; matches xr2r
 
 * THIRD STAGE
 xtail3 tail3 ptail vdd vdd sg13_lv_pmos w=60u l=0.25u ng=8 ; 150 uA
@@ -33,19 +33,21 @@ xr3e c3e vss vss rppd w=1u l=11u ; matches xr3r
 * OUTPUT STAGE
 * A pair into an nMOS mirror turns the difference into one rail-to-rail
 * node (stop) without a threshold of its own: stop rises as the ramp passes env.
-xtail4 tail4 ptail vdd vdd sg13_lv_pmos w=80u l=0.25u ng=10 ; 200 uA slews stop at about 8 V/ns
-xm4r mirror c3e tail4 tail4 sg13_lv_pmos w=8u l=0.13u ng=2
+* Its current sets how fast stop leaves ground, so it gets the largest tail
+* after the input stage.
+xtail4 tail4 ptail vdd vdd sg13_lv_pmos w=120u l=0.25u ng=15 ; 300 uA
+xm4r mirror c3e tail4 tail4 sg13_lv_pmos w=8u l=0.13u ng=2 ; small gate on the third stage, offset divided by about 30
 xm4e stop c3r tail4 tail4 sg13_lv_pmos w=8u l=0.13u ng=2 ; matches xm4r
-xmd mirror mirror vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmd mirror mirror vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; short, so stop can swing fast
 xmo stop mirror vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; matches xmd
 
 * BLANKING NOR
 * The blank pMOS sits next to the output, so its inner node is already at vdd
 * when blank falls and the rising edge waits on one device only.
 xnp1 nor stop vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; rise path shared with xnp2
-xnp2 out blank nor vdd sg13_lv_pmos w=6u l=0.13u ng=1
-xnn1 out stop vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ; timed edge, 5u sets the driver fanout near 5
-xnn2 out blank vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xnp2 out blank nor vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; times the rising edge from blank
+xnn1 out stop vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ; timed edge, fanout about 6 into the driver
+xnn2 out blank vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; holds out low, not timed
 
 * WIRE LOADS
 cw_ptail ptail vss 10f

@@ -34,7 +34,7 @@ xmd2p rst preb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ; 70 ps rise at tt, 125 p
 
 * BLANK DELAY
 xmb1n b1x preb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; switch under the starve device
-xmb1s b1 nbias b1x vss sg13_lv_nmos w=1.3u l=0.2u ng=1 ; 13 uA sets delta, about 0.5 ns, so the rise delay matches the fall delay at tt
+xmb1s b1 nbias b1x vss sg13_lv_nmos w=2.6u l=0.2u ng=1 ; 26 uA sets delta, centring the rise-fall difference over the corners
 xmb1p b1 preb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; weak pull-up, resets b1 within the low time
 xmb2n b2 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; squares the starved edge
 xmb2p b2 b1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; squares the starved edge
