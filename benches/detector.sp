@@ -39,6 +39,7 @@ xdet vdd vss pwm hold strobe high detector
 xload highbuf high vdd vss sg13g2_buf_1
 
 .save v(vdd) v(pwm) v(strobe) v(high) v(xdet.filt2) v(xdet.ref2) v(xdet.vref)
++ v(xdet.setb) v(xdet.resetb)
 
 .control
 set num_threads=1
@@ -75,13 +76,21 @@ let valid = (filt_before gt 0) & (filt_end gt 0) & (filt_final gt 0) & (ripple g
 * DECISIONS
 * The strobe at 70% only sets high low, so that both later strobes toggle
 * it. The 81% strobe after 70% and the 79% strobe after 90% are counted.
-* high is read 5 ns after each strobe, ahead of the next clock edge, and the
-* delay is taken on the correct decisions only.
+* high is read 5 ns after each strobe, ahead of the next clock edge. The
+* delay runs from the strobe to the fall of setb or resetb (either_low), so
+* that it is found whether or not the decision toggles high. The margin is the latch
+* input at the strobe, signed so that it is positive when it favours the
+* expected decision. The driver's own skew moves the pwm average away from
+* the nominal duty, and the margin shows how much of the 12 mV per percent
+* is left.
 compose strobe_cycle values 103 135 199
 compose expected values 0 1 0
 compose counted values 0 1 1
+let latch_input = v(xdet.filt2) - v(xdet.ref2)
+let either_low = v(xdet.setb)*v(xdet.resetb)/vfinal
 let decision_errors = 0
 let decide_max = 0
+let margin_min = 1
 let k = 0
 while k lt 3
   let t_strobe = strobe_cycle[k]*tp
@@ -94,26 +103,39 @@ while k lt 3
   if counted[k] gt 0.5
     if (level gt half) ne (expected[k] gt 0.5)
       let decision_errors = decision_errors + 1
-    else
-      let delay = -1
-      meas tran delay trig v(strobe) val=$&half rise=1 td=$&t_strobe targ v(high) val=$&half cross=1 td=$&t_strobe
-      if delay lt 0
-        let valid = 0
-      end
-      if delay gt decide_max
-        let decide_max = delay
-      end
+    end
+    let input = 0
+    meas tran input find latch_input at=$&t_strobe
+    let margin = input*(2*expected[k] - 1)
+    if margin lt margin_min
+      let margin_min = margin
+    end
+    let t_edge = -1
+    let t_decided = -1
+    meas tran t_edge when v(strobe)=$&half rise=1 from=$&t_strobe to=$&t_read
+    meas tran t_decided when either_low=$&half fall=1 from=$&t_strobe to=$&t_read
+    let delay = t_decided - t_edge
+    if t_edge lt 0
+      let valid = 0
+    end
+    if (t_decided lt 0) | (delay lt 0)
+      let valid = 0
+    end
+    if delay gt decide_max
+      let decide_max = delay
     end
   end
   let k = k + 1
 end
 let decide_ns = 1e9*decide_max
+let margin_mv = 1000*margin_min
 
 if valid gt 0.5
   echo "residual_pct = $&residual_pct"
   echo "decision_errors = $&decision_errors"
   echo "ripple_mv = $&ripple_mv"
   echo "decide_ns = $&decide_ns"
+  echo "margin_mv = $&margin_mv"
 else
   echo "a measurement found no event"
 end

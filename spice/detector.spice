@@ -15,7 +15,7 @@ xr2e r2n4 r2n5 vss rppd w=0.5u l=49u ; r1 unit
 xr2f r2n5 r2n6 vss rppd w=0.5u l=49u ; r1 unit
 xr2g r2n6 r2n7 vss rppd w=0.5u l=49u ; r1 unit
 xr2h r2n7 filt2 vss rppd w=0.5u l=49u ; r1 unit
-xc2 filt2 vss cap_cmim w=8.8u l=8.8u ; 116 fF, 30 ns with r2 and the latch input
+xc2 filt2 vss cap_cmim w=7.2u l=7.2u ; 78 fF, 30 ns with r2 and the 16 um2 latch input
 
 * REFERENCE DIVIDER
 xrd1 vdd vref vss rppd w=1u l=98u ; 25 kohm unit, wide for ratio matching
@@ -38,7 +38,7 @@ xrre rrn4 rrn5 vss rppd w=0.5u l=49u ; r2 copy
 xrrf rrn5 rrn6 vss rppd w=0.5u l=49u ; r2 copy
 xrrg rrn6 rrn7 vss rppd w=0.5u l=49u ; r2 copy
 xrrh rrn7 ref2 vss rppd w=0.5u l=49u ; r2 copy
-xcr ref2 vss cap_cmim w=8.8u l=8.8u ; c2 copy
+xcr ref2 vss cap_cmim w=7.2u l=7.2u ; c2 copy
 xmpd ref2 vdd vref vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; always off, matches xmp2
 
 * PRECHARGE
@@ -49,17 +49,20 @@ xmp1 filt1 holdb vref vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; about 1.5 kohm, well 
 xmp2 filt2 holdb vref vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; same as xmp1
 
 * STRONGARM LATCH
-xmt tail strobe vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; tail switch
-xm1 x1 filt2 tail vss sg13_lv_nmos w=4u l=0.5u ng=1 ; 2 um2 for 2.8 mV offset sigma
-xm2 x2 ref2 tail vss sg13_lv_nmos w=4u l=0.5u ng=1 ; matches xm1
-xm3 o1 o2 x1 vss sg13_lv_nmos w=2u l=0.3u ng=1 ; 0.6 um2, offset seen through the pair gain
-xm4 o2 o1 x2 vss sg13_lv_nmos w=2u l=0.3u ng=1 ; matches xm3
-xm5 o1 o2 vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ; 0.6 um2, like xm3
-xm6 o2 o1 vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ; matches xm5
-xmr1 o1 strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; reset within the low strobe
-xmr2 o2 strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; matches xmr1
-xmr3 x1 strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; clears the internal node memory
-xmr4 x2 strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; matches xmr3
+* The tail is long so that it limits the current. The pair then runs at low
+* overdrive and high gm/I, and the mismatch of the cross-coupled devices is
+* divided by a larger gain before the latch regenerates.
+xmt tail strobe vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; starved, keeps the pair at low overdrive
+xm1 x1 filt2 tail vss sg13_lv_nmos w=32u l=0.5u ng=4 ; 16 um2 for 1 mV, high gm/I
+xm2 x2 ref2 tail vss sg13_lv_nmos w=32u l=0.5u ng=4 ; matches xm1
+xm3 o1 o2 x1 vss sg13_lv_nmos w=16u l=0.5u ng=2 ; 8 um2, referred to the input almost one to one
+xm4 o2 o1 x2 vss sg13_lv_nmos w=16u l=0.5u ng=2 ; matches xm3
+xm5 o1 o2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; 4 um2, 1.1 mV per device
+xm6 o2 o1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; matches xm5
+xmr1 o1 strobe vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; reset within the low strobe
+xmr2 o2 strobe vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; matches xmr1
+xmr3 x1 strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; clears the internal node memory
+xmr4 x2 strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; matches xmr3
 
 * OUTPUT BUFFERS
 * The latch outputs drive inverters whose state is the same at every strobe.
@@ -94,11 +97,11 @@ cw_vref vref vss 8f
 cw_hold hold vss 4f
 cw_holdb holdb vss 4f
 cw_strobe strobe vss 6f
-cw_tail tail vss 1f
-cw_x1 x1 vss 1f
-cw_x2 x2 vss 1f
-cw_o1 o1 vss 2f
-cw_o2 o2 vss 2f
+cw_tail tail vss 3f
+cw_x1 x1 vss 2f
+cw_x2 x2 vss 2f
+cw_o1 o1 vss 3f
+cw_o2 o2 vss 3f
 cw_o1b o1b vss 1f
 cw_o2b o2b vss 1f
 cw_setb setb vss 1f

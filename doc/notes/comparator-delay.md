@@ -20,14 +20,14 @@ pulse and ramp, code set for 28 mV/ns, schematic, 2026-12-19:
 
 | corner | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- |
-| t_fall | 747 ps | 912 ps | 822 ps | 638 ps |
+| t_fall | 639 ps | 763 ps | 709 ps | 551 ps |
 
 The limit is 600 ps at every corner, and the plan's target 550 ps at ss_hot.
-The row stays open. On a private bench (ideal ramp at 28 mV/ns, real driver into
-0.5 pF) the time at tt splits as first stage 150 ps, second and third 50 ps,
-output stage and NOR 390 ps, driver 140 ps. The output stage only switches fully
-once its input has moved about 100 mV, which the 30-fold gain ahead of it takes
-most of that time to supply.
+The row stays open, met only at ff_cold. At ss_hot the three resistor-loaded
+stages cross zero 164, 243 and 332 ps after the ramp (private bench, ideal ramp
+at 28 mV/ns), and the output stage, NOR and driver take the rest. The NOR and
+driver alone need 140 ps on a sharp edge but 304 ps in the circuit, because stop
+rises slowly through the NOR's threshold.
 
 ## Designs tried
 
@@ -36,7 +36,8 @@ most of that time to supply.
 | 1 | pair into diode and cross-coupled nMOS loads, mirrored second stage, threshold copy, NOR | 1.37 ns | 1.49 mV |
 | 2 | three pMOS stages (two on rppd loads, one into a mirror), 64/0.13 um pair | 0.86 ns | not run |
 | 3 | four stages as now, all L = 0.13 um, 1.2 mA of tails | 0.72 ns | 2.46 mV |
-| 4 | four stages, first two at L = 0.2 um, 96/0.2 um pair (kept, tails later moved to a local reference and trimmed to 1.27 mA) | 0.84 ns | 1.17 mV |
+| 4 | four stages, first two at L = 0.2 um, 96/0.2 um pair, tails later moved to a local reference and trimmed to 1.27 mA | 0.84 ns | 1.17 mV |
+| 5 | design 4 with 100 uA moved from the second stage to the output stage, a wider NOR pull-down and a resized driver (kept) | 0.76 ns | 1.19 mV |
 
 Design 1 spent its time on the first-stage node, which carried about 20 um² of
 L = 0.5 um load gate for offset. Design 3 was the fastest, but its offset
@@ -54,9 +55,14 @@ power-up (edges bench, tt). The slope read by the edges bench's first run was
 then far too low, and it set code 63. The tails now mirror a local diode at
 L = 0.25 um, and the slope is steady from 100 ns.
 
+Design 5 and the trials around it are in doc/notes/comparator-speed.md. Each
+trial there was judged with its systematic offset taken out, because a
+comparator that trips a few mV early reads as faster on this row while the
+calibration removes the difference.
+
 ## What would close it
 
-Further speed needs a different output stage rather than more gain stages, for
-example a regenerative stage with a small deliberate hysteresis, or a faster
-single-ended conversion. Both change the comparator's structure and its offset
-budget.
+The linear chain alone lags 332 ps at ss_hot, so the limit needs faster stages
+rather than a better output stage: more tail current, which the power row
+leaves little room for, or a small fast input pair with an offset trim. Both
+change the power or the calibration and need their own review.

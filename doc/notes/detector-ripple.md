@@ -11,6 +11,8 @@ The filter output filt2 carries a ripple at 140 MHz of 1.09 mV peak to peak at t
 | ss_cold | 0.67 | 2.46 |
 | ff_cold | 1.90 | 0.32 |
 
+With the larger StrongARM and c2 reduced to 78 fF (see Detector: offset under mismatch), the ripple is 1.18 mV at tt, 0.72 mV at ss_hot, 0.76 mV at ss_cold and 1.97 mV at ff_cold, and the residual is 0.83, 2.09, 2.02 and 0.28%.
+
 ## Cause
 
 With two sections the ripple scales with 1/(τ1 τ2) and the settling with the slow pole, which is at least sqrt(τ1 τ2). The sections are sized so that the slow pole is 52 ns at the wcs corners (residual 2.72% at ss_hot). Between the wcs and bcs corners each RC product moves by a factor of 1.5, and the supply is 1.32 V at ff_cold, so the ripple at ff_cold is about 1.75 times that at tt. No choice of the two time constants meets both the ripple target at ff_cold and the 3% settling at ss_hot.

@@ -1,0 +1,24 @@
+# Detector testbench: margin of the 81% strobe
+
+## Observation
+
+The detector testbench drives the real driver with 81% and 79% pulses and counts a decision error when the strobe after each does not read high and low. At the ss corners it now reports one decision error, and the original latch (schematic of the first StrongARM, private run of the same testbench) reports the same error.
+
+The filter output settled at 81% shows why. The driver delivers less duty than its input pulse, so the pwm average sits well below the nominal 81% of vdd.
+
+| corner | filt2 settled at 81% (V) | 0.8 vdd (V) | duty seen by the detector (%) | margin_mv |
+| --- | --- | --- | --- | --- |
+| tt | 0.9622 | 0.960 | 80.2 | 1.3 |
+| ss_hot | 0.8608 | 0.864 | 79.7 | -5.8 |
+| ss_cold | 0.8613 | 0.864 | 79.8 | -5.0 |
+| ff_cold | 1.0618 | 1.056 | 80.4 | 6.3 |
+
+At tt the 50% crossings of pwm give 80.2% for an 81% input, which agrees with the filter.
+
+## Cause and status
+
+The input of the latch at the 81% strobe is below ref2 at both ss corners, so the latch decides correctly on what it is given. The decision_errors figure is therefore not a test of 1% resolution at those corners. The calibration loop measures the pwm average itself, so the driver's duty loss does not enter the trim result.
+
+The testbench now prints margin_mv, the smallest latch input (filt2 - ref2) at the counted strobes, signed positive when it favours the expected decision. The decision delay is now taken from the strobe to the fall of setb or resetb, so it is found at every counted strobe whether or not high toggles.
+
+To restore a 1% test, the counted segments must be set by the duty at pwm rather than at the driver input, for example by a first short run that measures the driver's duty loss at the corner and a second run with the pulse widths corrected.
