@@ -93,7 +93,7 @@ Second round
        offset (1.4% of current together) and the allowed 1.5% shift of the
        constant term can push a mismatched ss_hot part to code 63.
      - blocks calibration code on seeds
-     - Still open. The first cut lands ss_hot at code 51 and ff_cold at 10
+     - Still open. The first cut lands ss_hot at code 49 and ff_cold at 10
        without mismatch. A clock-switched capacitor bias, which cancels the
        resistor and capacitor spread, is the candidate, and the model's seeds
        must carry bias, mirror, comparator and latch mismatch.

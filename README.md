@@ -37,7 +37,7 @@ scaduty is not signed off yet.
 | bias | spice/bias.spice | two-stage OTA forcing vbot across an rppd through an nMOS follower, Iu = vbot / R (10 uA at tt); cascoded pMOS and nMOS masters for pgate, pcasc and ngate |
 | ramp | spice/ramp.spice | cascoded pMOS source with a 6-bit binary DAC, I = I0 (0.75 + code/128); current steered into vbot during reset; 1 pF cap_cmim from ramp to vbot; 48 um reset switch with a dummy |
 | pulse | spice/pulse.spice | rst of 0.27 to 0.42 ns from each rising clock edge; blank = rst OR rst delayed by a current-starved stage that tracks the bias |
-| comparator | spice/comparator.spice | 96/0.2 um pMOS pair into rppd loads, two more resistor-loaded pMOS stages, an output pair into an nMOS mirror, and the NOR with blank |
+| comparator | spice/comparator.spice | 96/0.2 um pMOS pair into rppd loads, two more resistor-loaded pMOS stages, an output pair into an nMOS mirror, and the NOR with blank; 1.28 mA at tt |
 | driver | spice/driver.spice | two inverters into the 0.5 pF gate |
 | detector | spice/detector.spice | two rppd/cap_cmim sections (R2 = 8 R1), rppd divider at 0.8 vdd, precharge switches, StrongARM latch and NAND SR latch |
 | cal | rtl/scaduty_cal.sv | reset synchroniser, 16-cycle warm-up, six 32-cycle SAR bits, done after 211 cycles |
@@ -69,36 +69,37 @@ table.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | run |
 | --- | --- | --- | --- | --- | --- | --- |
-| duty error, 15 to 85%, after calibration | at most 4% | 0.68% | 0.61% | 1.69% | 0.82% | sim pwm |
+| duty error, 15 to 85%, after calibration | at most 4% | 1.02% | 1.51% | 1.86% | 0.62% | sim pwm |
 | missing or runt pulses | 0 | 0 | 0 | 0 | 0 | sim pwm |
 | calibration time | at most 1.6 us | 1.50 us | 1.50 us | 1.50 us | 1.50 us | sim pwm |
-| calibration code | 1 to 62 | 29 | 51 | 47 | 10 | sim pwm |
-| power at 50% duty | at most 2.0 mW (tt) | 1.88 mW | 1.40 mW | 1.35 mW | 2.49 mW | sim pwm |
-| ramp crossing to pwm 50% | at most 600 ps | 747 ps | 912 ps | 822 ps | 638 ps | sim edges (missed) |
-| rise and fall delay difference | at most 100 ps | 48 ps | 59 ps | 86 ps | 42 ps | sim edges |
-| driver 10-90% edges, 0.5 pF | at most 200 ps | 83 ps | 125 ps | 113 ps | 58 ps | sim edges |
+| calibration code | 1 to 62 | 29 | 49 | 46 | 10 | sim pwm |
+| power at 50% duty | at most 2.0 mW (tt) | 1.87 mW | 1.38 mW | 1.32 mW | 2.48 mW | sim pwm |
+| ramp crossing to pwm 50% | at most 600 ps | 639 ps | 763 ps | 709 ps | 551 ps | sim edges (missed) |
+| rise and fall delay difference | at most 100 ps | 50 ps | 33 ps | 90 ps | 84 ps | sim edges |
+| driver 10-90% edges, 0.5 pF | at most 200 ps | 106 ps | 161 ps | 146 ps | 72 ps | sim edges |
 | bias loop phase margin | at least 45 deg | 73 deg | 67 deg | 79 deg | 79 deg | sim bias_loop |
-| comparator offset sigma, 20 seeds | at most 2 mV | 1.17 mV | | | | `signoff sim ... offset --corner tt --samples 20` |
-| duty shift for a supply step to 1.08 or 1.32 V (stretch) | at most 3% | 0.43% | | | | `signoff sim ... supply_step --corner tt` |
-| detector residual 31 cycles after a 10% step (no row) | | 1.07% | 2.72% | 2.46% | 0.32% | `make detector` |
-| detector ripple (no row) | plan: below 1 mV | 1.09 mV | 0.64 mV | 0.67 mV | 1.90 mV | `make detector` |
+| comparator offset sigma, 20 seeds | at most 2 mV | 1.19 mV | | | | `signoff sim ... offset --corner tt --samples 20` |
+| duty shift for a supply step to 1.08 or 1.32 V (stretch) | at most 3% | 0.74% | | | | `signoff sim ... supply_step --corner tt` |
+| detector residual 31 cycles after a 10% step (no row) | | 0.83% | 2.09% | 2.02% | 0.28% | `make detector` |
+| detector ripple (no row) | plan: below 1 mV | 1.18 mV | 0.72 mV | 0.76 mV | 1.97 mV | `make detector` |
+| detector StrongARM offset sigma, 20 seeds (no row) | plan: 10 mV budget | 1.79 mV | | | | `signoff sim ... detector_offset --corner tt --samples 20` |
 
 Duty measured per pwm period on the pwm bench, where the level sets last ten
 periods each after calibration at 80%:
 
 | envelope | ideal | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| 0.13 V | 15% | 14.3% | 14.4% | 13.3% | 14.2% |
-| 0.16 V | 30% | 29.5% | 29.6% | 28.8% | 29.3% |
-| 0.20 V | 50% | 49.9% | 50.0% | 49.6% | 49.7% |
-| 0.24 V | 70% | 70.3% | 70.4% | 70.3% | 70.3% |
-| 0.26 V | 80% | 80.5% | 80.6% | 80.5% | 80.4% |
-| 0.27 V | 85% | 85.6% | 84.9% | 84.6% | 85.5% |
+| 0.13 V | 15% | 14.0% | 13.5% | 13.2% | 14.4% |
+| 0.16 V | 30% | 29.2% | 29.0% | 28.8% | 29.5% |
+| 0.20 V | 50% | 49.6% | 49.6% | 49.7% | 49.9% |
+| 0.24 V | 70% | 69.9% | 70.2% | 70.4% | 70.3% |
+| 0.26 V | 80% | 80.1% | 80.6% | 80.6% | 80.5% |
+| 0.27 V | 85% | 85.2% | 85.4% | 85.3% | 85.5% |
 
 The delay from the ramp crossing to pwm is the one binding row on transistors
-that is missed. The four-stage comparator reaches 0.64 to 0.91 ns against 0.6 ns,
+that is missed. The four-stage comparator reaches 0.55 to 0.76 ns against 0.6 ns,
 and doc/notes/comparator-delay.md records the designs tried. The ramp's start
-step with the comparator connected is 4.7 to 6.7 mV against the plan's 1.5 mV
+step with the comparator connected is 4.9 to 7.5 mV against the plan's 1.5 mV
 budget. Neither moves the duty much, because the blanking delay makes the rise
 delay track the fall delay and calibration removes most of the start step, so
 the duty error stays below 2%. The rows that judge the real-number model, the logic bench
