@@ -15,8 +15,9 @@ def with_supply_steps(duties, supplies):
     wave["v(vdd)"] = vdd
     wave["v(pwm)"] = wave["v(pwm)"] * vdd / VDD
     wave["v(clk)"] = wave["v(clk)"] * vdd / VDD
-    wave["v(done)"] = np.where(time > 0.5 * PERIOD, vdd, 0.0)
-    wave["v(env)"][time < 1 * PERIOD] = 0.26
+    wave["v(rst_n)"] = np.where(time > 0.2 * PERIOD, vdd, 0.0)
+    wave["v(done)"] = np.where((time > 0.5 * PERIOD) | (time < 0.1 * PERIOD), vdd, 0.0)
+    wave["v(env)"] = np.where(time < 1 * PERIOD, 0.26, 0.20)
     return wave
 
 
@@ -27,9 +28,17 @@ def test_duty_shift_of_known_segments():
     assert [d for _, d in segments] == pytest.approx([0.50, 0.52, 0.47], abs=3e-4)
 
 
+def test_only_the_half_envelope_counts():
+    wave = with_supply_steps([0.50, 0.52], [1.2, 1.08])
+    wave["v(env)"][wave["time"] < 3 * PERIOD] = 0.26
+    segments = supply_step_post.segment_duties(wave)
+    assert [round(s, 2) for s, _ in segments] == [1.2, 1.08]
+    assert segments[0][1] == pytest.approx(0.50, abs=3e-4)
+
+
 def test_no_done_fails():
     wave = with_supply_steps([0.5, 0.5], [1.2, 1.08])
-    wave["v(done)"] = np.zeros_like(wave["time"])
+    wave["v(done)"] = np.where(wave["time"] < 0.1 * PERIOD, VDD, 0.0)
     with pytest.raises(MeasureError):
         supply_step_post.segment_duties(wave)
 
