@@ -3,7 +3,7 @@ import pytest
 
 import supply_step_post
 from measure import MeasureError
-from test_measure import PERIOD, VDD, pulse_train
+from test_measure import PERIOD, VDD, pulse_train, trapezoid
 
 
 def with_supply_steps(duties, supplies):
@@ -30,7 +30,11 @@ def test_duty_shift_of_known_segments():
 
 def test_only_the_half_envelope_counts():
     wave = with_supply_steps([0.50, 0.52], [1.2, 1.08])
-    wave["v(env)"][wave["time"] < 3 * PERIOD] = 0.26
+    time = wave["time"]
+    calibration = time < 5 * PERIOD
+    wave["v(env)"][calibration] = 0.26
+    wave["v(pwm)"][calibration] = sum(trapezoid(time, k * PERIOD + 0.9e-9, k * PERIOD + 0.9e-9 + 0.8 * PERIOD)
+                                      for k in range(5))[calibration]
     segments = supply_step_post.segment_duties(wave)
     assert [round(s, 2) for s, _ in segments] == [1.2, 1.08]
     assert segments[0][1] == pytest.approx(0.50, abs=3e-4)
@@ -46,7 +50,7 @@ def test_no_done_fails():
 # EDGES
 
 import edges_post
-from test_measure import STEP, trapezoid
+from test_measure import STEP
 
 
 def edges_wave(t_rise, t_fall, periods=3, env=0.2, slope=28e6):
