@@ -2,7 +2,7 @@ CONFIG := signoff/scaduty.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 PYTHON ?= python3
 
-.PHONY: all rtl pwm test check detector clean
+.PHONY: all rtl pwm test check detector plots clean
 
 all: rtl
 
@@ -35,3 +35,9 @@ detector:
 
 clean:
 	rm -rf build
+
+# DATASHEET PLOT
+# Needs matplotlib and the pwm bench at every corner.
+plots:
+	signoff sim $(CONFIG) pwm --corner tt,ss_hot,ss_cold,ff_cold
+	cd tools && $(PYTHON) plot_duty.py ../build/signoff/scaduty.sim.pwm/spec/pwm ../doc/duty_error.png
