@@ -65,7 +65,9 @@ Every figure below comes from the schematic (no block is drawn yet), with the
 kit's junction areas and estimated wire loads. Each names the run that made it.
 Runs marked "sim" are `signoff sim signoff/scaduty.toml BENCH --corner
 tt,ss_hot,ss_cold,ff_cold` of 2026-12-19 on the design as committed with this
-table.
+table. The sign-off run is `make check` on a clean clone of the same commit
+(2026-12-19, SIGNOFF OPEN), which gave the same figures for every row it
+judges.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | run |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -79,7 +81,7 @@ table.
 | driver 10-90% edges, 0.5 pF | at most 200 ps | 106 ps | 161 ps | 146 ps | 72 ps | sim edges |
 | bias loop phase margin | at least 45 deg | 73 deg | 67 deg | 79 deg | 79 deg | sim bias_loop |
 | comparator offset sigma, 20 seeds | at most 2 mV | 1.19 mV | | | | `signoff sim ... offset --corner tt --samples 20` |
-| duty shift for a supply step to 1.08 or 1.32 V (stretch) | at most 3% | 0.74% | | | | `signoff sim ... supply_step --corner tt` |
+| duty shift for a supply step to 1.08 or 1.32 V (stretch) | at most 3% | 0.74% | 0.65% | 1.30% | 1.11% | sign-off run |
 | detector residual 31 cycles after a 10% step (no row) | | 0.83% | 2.09% | 2.02% | 0.28% | `make detector` |
 | detector ripple (no row) | plan: below 1 mV | 1.18 mV | 0.72 mV | 0.76 mV | 1.97 mV | `make detector` |
 | detector StrongARM offset sigma, 20 seeds (no row) | plan: 10 mV budget | 1.79 mV | | | | `signoff sim ... detector_offset --corner tt --samples 20` |
