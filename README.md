@@ -66,8 +66,8 @@ kit's junction areas and estimated wire loads. Each names the run that made it.
 Runs marked "sim" are `signoff sim signoff/scaduty.toml BENCH --corner
 tt,ss_hot,ss_cold,ff_cold` of 2026-12-19 on the design as committed with this
 table. The sign-off run is `make check` on a clean clone of the same commit
-(2026-12-19, SIGNOFF OPEN), which gave the same figures for every row it
-judges.
+(2026-12-19, SIGNOFF OPEN). For every row it judges, its figure equals the
+worst corner of this table.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | run |
 | --- | --- | --- | --- | --- | --- | --- |
