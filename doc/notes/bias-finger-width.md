@@ -8,6 +8,8 @@ A DC run of the bias with three cascoded loads at pgate (one 8 um finger, ten 0.
 
 ## Fix
 
-The pgate master and its copies are drawn in 0.8 um fingers (8 um as ng = 10), and the ramp units are 0.84 um fingers. After the change a 0.8 um finger and the 8 um master agree to within 0.1% at every corner.
+The pgate master and its copies are drawn in 0.8 um fingers (8 um as ng = 10), and the ramp units are 0.85 um fingers (0.91 um since the ramp current was raised by 7% for the comparator's load). After the change a 0.8 um finger and the 8 um master agree to within 0.1% at every corner.
 
 Every pgate consumer should use fingers of about 0.8 um, otherwise it gets up to 18% less current per um than the contract says, and a different amount at each corner. The same holds in a smaller way for ngate, whose master is drawn in 1 um fingers; a single 2 um finger carries 8% more.
+
+Every figure in this note comes from schematic simulation (private testbenches or the project benches named above, 2026-12-19).

@@ -9,3 +9,5 @@ In the first version the ngate diode (2 um, L = 0.5 um) was fed by a plain pMOS 
 pcasc now comes from a pMOS diode with its own rppd to vss, so it exists as soon as the supply does and does not depend on the loop. The ngate copy is cascoded from pcasc like every other pgate consumer. In the bias_loop testbench a cascoded pMOS unit and the nMOS master now carry the same current to within 0.5%.
 
 The nMOS side still has the usual drain-voltage dependence. An nMOS unit at ngate carries about 20% more than the master when it has 0.8 V across it instead of the diode's 0.4 V, so ngate consumers should either cascode or sit near 0.4 V.
+
+Every figure in this note comes from schematic simulation (private testbenches or the project benches named above, 2026-12-19).

@@ -11,3 +11,5 @@ The ramp at ss_cold lost linearity at high codes. On the private ramp testbench 
 - The steering switches went from 1 to 2 um, which keeps the source node lower at the top of the ramp.
 
 After the change the same run at ss_cold and code 63 ends 0.33 mV below the line and the start step is within the budget (see the note on the ramp start step).
+
+Every figure in this note comes from schematic simulation (private testbenches or the project benches named above, 2026-12-19).

@@ -23,3 +23,5 @@ of 4.7 to 6.7 mV over the four corners (2026-12-19), against 0.3 to 0.8 mV for
 the ramp with a 100 fF stand-in. The step grows with env, since the pair's
 tail node has further to recover after each reset. It stays open in
 signoff/pending.
+
+Every figure in this note comes from schematic simulation (private testbenches or the project benches named above, 2026-12-19).

@@ -20,3 +20,5 @@ The 8.6 mV spread of the plain inverter is about 4% of duty, well beyond the ±1
 The comparator that replaced this design has no threshold stage. Its output
 stage is a pair into an nMOS mirror, whose switching point is the balance of
 its own inputs.
+
+Every figure in this note comes from schematic simulation (private testbenches or the project benches named above, 2026-12-19).

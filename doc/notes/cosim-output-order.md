@@ -14,3 +14,5 @@ Fix: the wrapper's output is exactly {done, strobe, hold, trim[5:0]} with no
 spare, listed most significant first. The same run then showed hold falling
 18 cycles after reset release, strobes in the last cycle of each bit, and done
 211 cycles after release.
+
+The run simulated the RTL alone in ngspice, with no circuit.

@@ -18,3 +18,5 @@ reaching within 10% of each rail. A bump that never crosses 50%, a dip in the
 high time, an extra pulse and a missing one each count as bad, and the tests
 cover each. The same waveforms, measured again, gave 0 bad pulses and 1.0 to
 2.0% duty error.
+
+The waveforms are from schematic simulation of the whole circuit.

@@ -19,3 +19,5 @@ periods whose mean envelope is within 2 mV of 0.20 V are judged. A test holds
 80% pulses at the calibration envelope ahead of the 50% segment and fails if they
 are counted. The same waveforms then read 0.74, 0.65, 1.30 and 1.11% at tt,
 ss_hot, ss_cold and ff_cold.
+
+The waveforms are from schematic simulation of the whole circuit.
