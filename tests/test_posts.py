@@ -109,3 +109,11 @@ def test_summary_picks_the_worst_in_both_orders():
         assert worst["start_step_mv"] == pytest.approx(-3)
         assert worst["slope_mv_ns"] == pytest.approx(29)
         assert worst["cut_pulses"] == 1
+
+
+def test_second_reset_release_fails():
+    wave = with_supply_steps([0.5, 0.5], [1.2, 1.08])
+    time = wave["time"]
+    wave["v(rst_n)"] = np.where((time > 0.2 * PERIOD) & ((time < 3 * PERIOD) | (time > 4 * PERIOD)), VDD, 0.0)
+    with pytest.raises(MeasureError):
+        supply_step_post.segment_duties(wave)

@@ -85,6 +85,18 @@ def mean_over(time, signal, start, end):
     return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def release_and_done(wave):
+    """Times at which rst_n rises (exactly once) and done first rises after it."""
+    time, vdd = wave["time"], wave["v(vdd)"]
+    release = level_crossings(time, wave["v(rst_n)"], vdd, 0.5, +1)
+    if release.size != 1:
+        raise MeasureError(f"rst_n rose {release.size} times, expected once")
+    done = first_after(level_crossings(time, wave["v(done)"], vdd, 0.5, +1), release[0])
+    if done is None:
+        raise MeasureError("done never rose")
+    return release[0], done
+
+
 # PULSES
 
 def rail_states(signal, vdd, margin=0.1):

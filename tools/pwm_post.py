@@ -2,20 +2,14 @@
 import os
 import sys
 
-from measure import MeasureError, duty_sweep, level_crossings, levels, mean_over, read_wrdata, worst_error, first_after
+from measure import MeasureError, duty_sweep, levels, mean_over, read_wrdata, release_and_done, worst_error
 
 TRIM = [f"v(trim{bit})" for bit in range(5, -1, -1)]
 SUPPLY_CURRENT = "i(vsup)"
 
 
 def calibration(wave):
-    time, vdd = wave["time"], wave["v(vdd)"]
-    release = level_crossings(time, wave["v(rst_n)"], vdd, 0.5, +1)
-    if release.size != 1:
-        raise MeasureError(f"rst_n rose {release.size} times, expected once")
-    done = first_after(level_crossings(time, wave["v(done)"], vdd, 0.5, +1), release[0])
-    if done is None:
-        raise MeasureError("done never rose")
+    release, done = release_and_done(wave)
 
     code = 0
     for name in TRIM:
@@ -23,7 +17,7 @@ def calibration(wave):
         if 0.1 < level < 0.9:
             raise MeasureError(f"{name} ends at {level:.2f} vdd, not a logic level")
         code = 2 * code + (level > 0.5)
-    return release[0], done, code
+    return release, done, code
 
 
 def power_at(wave, evaluated, duty):

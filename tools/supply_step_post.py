@@ -2,7 +2,7 @@
 import os
 import sys
 
-from measure import MeasureError, clock_periods, first_after, level_crossings, mean_over, period_duty, read_wrdata, stable_runs
+from measure import MeasureError, clock_periods, mean_over, period_duty, read_wrdata, release_and_done, stable_runs
 
 ENV_HALF = 0.20   # V, the envelope for 50% duty
 SETTLE = 3        # periods skipped after each supply step
@@ -11,12 +11,7 @@ SETTLE = 3        # periods skipped after each supply step
 def segment_duties(wave):
     """Mean duty of each stretch of steady supply at 50% envelope after done, in time order."""
     time, vdd = wave["time"], wave["v(vdd)"]
-    release = first_after(level_crossings(time, wave["v(rst_n)"], vdd, 0.5, +1), 0)
-    if release is None:
-        raise MeasureError("rst_n never rose")
-    done = first_after(level_crossings(time, wave["v(done)"], vdd, 0.5, +1), release)
-    if done is None:
-        raise MeasureError("done never rose")
+    _, done = release_and_done(wave)
 
     periods = [p for p in clock_periods(time, wave["v(clk)"], vdd) if p[0] > done]
     periods = [p for p in periods if abs(mean_over(time, wave["v(env)"], *p) - ENV_HALF) < 2e-3]

@@ -24,3 +24,12 @@ The reset switch time constant, read from the discharge 80 to 120 ps after rst r
 ## Mismatch
 
 On 20 mismatch seeds at tt (bias_loop testbench) the bias OTA offset has 0.80 mV sigma, which is 0.8% of Iu or about one code. A cascoded pMOS unit at pgate spreads by 1.9% sigma, so the master-to-unit mirror mismatch adds about 1.7% on its own. The ramp source is 25 to 40 units, so its own share is smaller than a single unit's, but the master is a single 4 um² unit and its mismatch goes straight into the ramp current.
+
+## Failure: centred on the stand-in load
+
+With the real comparator connected, the edges bench's first run put tt at code
+39 and ss_cold above code 63, where the slope at code 63 was 27.8 mV/ns against
+28 mV/ns (edges, schematic, 2026-12-19). The comparator's 96/0.2 um pair loads
+the ramp more than the 100 fF stand-in. The unit fingers went from 0.85 to
+0.91 um, which raises I0 by 7% and keeps the DAC law. The pwm bench then
+calibrated to codes 29, 49, 46 and 10 at tt, ss_hot, ss_cold and ff_cold.

@@ -1,0 +1,18 @@
+# Whole-circuit bench run time
+
+## Failure
+
+The first pwm run at tt took 13 minutes on one thread against the plan's 8, and
+a second one was stopped after 12 minutes. The deck's `tran 2p` step capped the
+time step at 2 ps, and ngspice also cut its truncation-error tolerance from 7 to 1
+because the calibration logic runs as XSPICE devices (its log says "Reducing
+trtol to 1 for xspice 'A' devices").
+
+## Fix
+
+The whole-circuit decks now step at 100 ps and leave the edges to the error
+control, and the configuration sets `xtrtol=7`, which keeps the default tolerance
+with XSPICE devices present. Over 400 ns of the same schematic deck this took the
+run from 130 s to 59 s, and a whole pwm run now takes about 6 minutes. The duty
+figures read from the new runs agree with the earlier ones within the step of the
+calibration code.
