@@ -13,6 +13,6 @@ trtol to 1 for xspice 'A' devices").
 The whole-circuit decks now step at 100 ps and leave the edges to the error
 control, and the configuration sets `xtrtol=7`, which keeps the default tolerance
 with XSPICE devices present. Over 400 ns of the same schematic deck this took the
-run from 130 s to 59 s, and a whole pwm run now takes about 6 minutes. The duty
-figures read from the new runs agree with the earlier ones within the step of the
-calibration code.
+run from 130 s to 59 s, and a whole pwm run now takes about 6 minutes. The same
+design was not run at both step sizes, so the duty figures of the two settings
+have not been compared.
