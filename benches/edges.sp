@@ -2,8 +2,7 @@ comparator and driver edges behind the real pulse and ramp blocks
 .include spice/bias.spice
 .include spice/pulse.spice
 .include spice/ramp.spice
-.include spice/comparator.spice
-.include spice/driver.spice
+.include spice/core.spice
 
 .param period=7.142857n
 .param first=25n
@@ -43,8 +42,7 @@ etrim0 trim0 vss vdd vss {b0}
 xbias vdd vss vbot pgate pcasc ngate bias
 xpulse vdd vss clk pgate ngate rst blank pulse
 xramp vdd vss vbot pgate pcasc rst trim5 trim4 trim3 trim2 trim1 trim0 ramp ramp
-xcmp vdd vss env ramp blank pgate ngate cmpout comparator
-xdrv vdd vss cmpout pwm driver
+xcore vdd vss env ramp blank ngate pwm core
 cgate pwm vss 0.5p
 
 .save v(clk) v(rst) v(blank) v(ramp) v(vbot) v(env) v(pwm) v(vdd)

@@ -1,7 +1,6 @@
 comparator offset and hysteresis on a slow triangle
 .include spice/bias.spice
-.include spice/comparator.spice
-.include spice/driver.spice
+.include spice/core.spice
 
 * SUPPLY AND REFERENCES
 vsup vdd 0 pwl(0 0 20n {vdd})
@@ -20,11 +19,10 @@ rtri tri_source ramp 100
 
 * DEVICE UNDER TEST
 xbias vdd vss vbot pgate pcasc ngate bias
-xcmp vdd vss env ramp vss pgate ngate out comparator
-xdrv vdd vss out pwm driver
+xcore vdd vss env ramp vss ngate pwm core
 cgate pwm vss 0.5p
 
-.save v(vdd) v(env) v(ramp) v(out)
+.save v(vdd) v(env) v(ramp) v(pwm)
 
 .control
 set num_threads=1
@@ -33,12 +31,12 @@ tran 0.2n 3600n
 let half = v(vdd)[length(v(vdd))-1]/2
 
 * TRIP POINTS
-* out falls as the ramp pin passes env on the way up, and rises on the way
+* pwm falls as the ramp pin passes env on the way up, and rises on the way
 * down. Each trip is read as the pin difference at the crossing.
 let t_up = -1
 let t_down = -1
-meas tran t_up when v(out)=$&half fall=1 from=400n to=2000n
-meas tran t_down when v(out)=$&half rise=1 from=2000n to=3600n
+meas tran t_up when v(pwm)=$&half fall=1 from=400n to=2000n
+meas tran t_down when v(pwm)=$&half rise=1 from=2000n to=3600n
 let valid = (t_up gt 0) & (t_down gt 0)
 if valid gt 0.5
   meas tran up_ramp find v(ramp) at=$&t_up

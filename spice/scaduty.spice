@@ -3,8 +3,7 @@
 xbias vdd vss vbot pgate pcasc ngate bias
 xpulse vdd vss clk pgate ngate rst blank pulse
 xramp vdd vss vbot pgate pcasc rst trim5 trim4 trim3 trim2 trim1 trim0 ramp ramp
-xcomparator vdd vss env ramp blank pgate ngate stop comparator
-xdriver vdd vss stop pwm driver
+xcore vdd vss env ramp blank ngate pwm core
 xdetector vdd vss pwm hold strobe high detector
 
 * WIRE LOADS
@@ -14,7 +13,6 @@ cw_ngate ngate vss 12f
 cw_rst rst vss 6f
 cw_blank blank vss 4f
 cw_ramp ramp vss 6f
-cw_stop stop vss 2f
 cw_pwm pwm vss 15f
 cw_env env vss 8f
 cw_vbot vbot vss 10f

@@ -1,4 +1,4 @@
-.subckt comparator vdd vss env ramp blank pgate ngate out
+.subckt comparator vdd vss env ramp blank ngate stop
 
 * LOCAL TAIL BIAS
 * The tails mirror a local diode, so their 1 pF of gate hangs on this node
@@ -32,22 +32,22 @@ xr3e c3e vss vss rppd w=1u l=11u ; matches xr3r
 
 * OUTPUT STAGE
 * A pair into an nMOS mirror turns the difference into one rail-to-rail
-* node (stop) without a threshold of its own: stop rises as the ramp passes env.
+* node (stage4) without a threshold of its own: stage4 rises as the ramp passes env.
 * Its current sets how fast stop leaves ground, so it gets the largest tail
 * after the input stage.
 xtail4 tail4 ptail vdd vdd sg13_lv_pmos w=120u l=0.25u ng=15 ; 300 uA
 xm4r mirror c3e tail4 tail4 sg13_lv_pmos w=8u l=0.13u ng=2 ; small gate on the third stage, offset divided by about 30
-xm4e stop c3r tail4 tail4 sg13_lv_pmos w=8u l=0.13u ng=2 ; matches xm4r
+xm4e stage4 c3r tail4 tail4 sg13_lv_pmos w=8u l=0.13u ng=2 ; matches xm4r
 xmd mirror mirror vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; short, so stop can swing fast
-xmo stop mirror vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; matches xmd
+xmo stage4 mirror vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; matches xmd
 
 * BLANKING NOR
 * The blank pMOS sits next to the output, so its inner node is already at vdd
 * when blank falls and the rising edge waits on one device only.
-xnp1 nor stop vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; rise path shared with xnp2
-xnp2 out blank nor vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; times the rising edge from blank
-xnn1 out stop vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ; timed edge, fanout about 6 into the driver
-xnn2 out blank vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; holds out low, not timed
+xnp1 nor stage4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; rise path shared with xnp2
+xnp2 stop blank nor vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; times the rising edge from blank
+xnn1 stop stage4 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ; timed edge, fanout about 6 into the driver
+xnn2 stop blank vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; holds stop low, not timed
 
 * WIRE LOADS
 cw_ptail ptail vss 10f
@@ -62,7 +62,32 @@ cw_c3r c3r vss 2f
 cw_c3e c3e vss 2f
 cw_tail4 tail4 vss 3f
 cw_mirror mirror vss 1f
-cw_stop stop vss 2f
+cw_stage4 stage4 vss 2f
 cw_nor nor vss 1f
-cw_out out vss 2f
-.ends
+cw_stop stop vss 2f
+.ends comparator
+
+.subckt driver vdd vss stop pwm
+
+* FIRST STAGE
+* The timed edge of pwm is its fall, which mid drives through xp1, so
+* xp1 is the wide device here.
+xn1 mid stop vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ; rising edge of pwm, not timed by the crossing
+xp1 mid stop vdd vdd sg13_lv_pmos w=30u l=0.13u ng=4 ; effort about 3 into the output stage
+
+* OUTPUT STAGE
+xn2 pwm mid vss vss sg13_lv_nmos w=30u l=0.13u ng=6 ; 90 ps fall into 0.5 pF at ss_hot
+xp2 pwm mid vdd vdd sg13_lv_pmos w=44u l=0.13u ng=15 ; 160 ps rise at ss_hot, kept small to lighten mid
+
+* WIRE LOADS
+cw_mid mid vss 2f
+cw_pwm pwm vss 4f
+.ends driver
+
+.subckt core vdd vss env ramp blank ngate pwm
+xcomparator vdd vss env ramp blank ngate stop comparator
+xdriver vdd vss stop pwm driver
+
+* WIRE LOADS
+cw_stop stop vss 2f
+.ends core

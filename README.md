@@ -37,8 +37,7 @@ scaduty is not signed off yet.
 | bias | spice/bias.spice | two-stage OTA forcing vbot across an rppd through an nMOS follower, Iu = vbot / R (10 uA at tt); cascoded pMOS and nMOS masters for pgate, pcasc and ngate |
 | ramp | spice/ramp.spice | cascoded pMOS source with a 6-bit binary DAC, I = I0 (0.75 + code/128); current steered into vbot during reset; 1 pF cap_cmim from ramp to vbot; 48 um reset switch with a dummy |
 | pulse | spice/pulse.spice | rst of 0.27 to 0.42 ns from each rising clock edge; blank = rst OR rst delayed by a current-starved stage that tracks the bias |
-| comparator | spice/comparator.spice | 96/0.2 um pMOS pair into rppd loads, two more resistor-loaded pMOS stages, an output pair into an nMOS mirror, and the NOR with blank; 1.28 mA at tt |
-| driver | spice/driver.spice | two inverters into the 0.5 pF gate |
+| core | spice/core.spice | comparator (96/0.2 um pMOS pair into rppd loads, two more resistor-loaded pMOS stages, an output pair into an nMOS mirror, and the NOR with blank; 1.28 mA at tt) and driver (two inverters into the 0.5 pF gate) |
 | detector | spice/detector.spice | two rppd/cap_cmim sections (R2 = 8 R1), rppd divider at 0.8 vdd, precharge switches, StrongARM latch and NAND SR latch |
 | cal | rtl/scaduty_cal.sv | reset synchroniser, 16-cycle warm-up, six 32-cycle SAR bits, done after 211 cycles |
 | top | spice/scaduty.spice | the analog blocks wired together; the benches add the logic |
