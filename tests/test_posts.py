@@ -53,7 +53,7 @@ import edges_post
 from test_measure import STEP
 
 
-def edges_wave(t_rise, t_fall, periods=3, env=0.2, slope=28e6):
+def edges_wave(t_rise, t_fall, periods=3, env=0.2, slope=28e6, step=0.0):
     time = np.arange(0, periods * PERIOD, STEP)
     wave = {name: np.zeros_like(time) for name in ["v(clk)", "v(rst)", "v(blank)", "v(ramp)", "v(pwm)"]}
     wave.update({"time": time, "v(vdd)": np.full_like(time, VDD), "v(vbot)": np.full_like(time, 0.1),
@@ -61,13 +61,13 @@ def edges_wave(t_rise, t_fall, periods=3, env=0.2, slope=28e6):
     for period in range(periods):
         start = period * PERIOD + 0.1e-9
         rst_end = start + 0.3e-9
-        cross = rst_end + (env - 0.1) / slope
+        cross = rst_end + (env - 0.1 - step) / slope
         wave["v(clk)"] += trapezoid(time, start, start + PERIOD / 2, edge=50e-12)
         wave["v(rst)"] += trapezoid(time, start + 0.02e-9, rst_end)
         wave["v(blank)"] += trapezoid(time, start, rst_end + 0.4e-9)
         wave["v(pwm)"] += trapezoid(time, rst_end + t_rise, cross + t_fall, edge=100e-12)
         inside = (time >= rst_end) & (time < start + PERIOD)
-        wave["v(ramp)"][inside] = 0.1 + slope * (time[inside] - rst_end)
+        wave["v(ramp)"][inside] = 0.1 + step + slope * (time[inside] - rst_end)
         wave["v(ramp)"][(time >= start) & (time < rst_end)] = 0.1
     wave["v(ramp)"][time < 0.1e-9] = 0.1
     return wave
@@ -82,6 +82,20 @@ def test_edge_figures_of_a_known_period():
     assert figures["step"] == pytest.approx(0.0, abs=1e-4)
     assert figures["slope"] == pytest.approx(28e6, rel=1e-3)
     assert not figures["cut"]
+    assert figures["constant"] == pytest.approx(0.1e-9 / PERIOD, abs=1e-4)
+
+
+def test_constant_term_takes_the_start_step_off():
+    wave = edges_wave(t_rise=0.6e-9, t_fall=0.7e-9, step=4e-3)
+    figures = edges_post.period_figures(wave, 0.1e-9, PERIOD + 0.1e-9)
+    assert figures["step"] == pytest.approx(4e-3, abs=1e-4)
+    assert figures["constant"] == pytest.approx((0.1e-9 - 4e-3 / 28e6) / PERIOD, abs=1e-4)
+    assert figures["constant"] < 0
+
+
+def test_constant_term_needs_a_rising_ramp():
+    with pytest.raises(MeasureError):
+        edges_post.constant_term(0.7e-9, 0.6e-9, 1e-3, 0.0, PERIOD)
 
 
 def test_fall_after_the_next_blank_is_cut():
@@ -98,8 +112,10 @@ def test_no_crossing_fails():
 
 
 def test_summary_picks_the_worst_in_both_orders():
-    early = {"t_rise": 0.50e-9, "t_fall": 0.70e-9, "edge": 90e-12, "step": -3e-3, "slope": 28e6, "cut": False}
-    late = {"t_rise": 0.65e-9, "t_fall": 0.60e-9, "edge": 120e-12, "step": 2e-3, "slope": 30e6, "cut": True}
+    early = {"t_rise": 0.50e-9, "t_fall": 0.70e-9, "edge": 90e-12, "step": -3e-3, "slope": 28e6, "cut": False,
+             "constant": 0.012}
+    late = {"t_rise": 0.65e-9, "t_fall": 0.60e-9, "edge": 120e-12, "step": 2e-3, "slope": 30e6, "cut": True,
+            "constant": -0.021}
     for figures in ([early, late], [late, early]):
         worst = edges_post.summary(figures)
         assert worst["delay_max_ps"] == pytest.approx(700)
@@ -107,6 +123,7 @@ def test_summary_picks_the_worst_in_both_orders():
         assert worst["delay_skew_ps"] == pytest.approx(200)
         assert worst["edge_max_ps"] == pytest.approx(120)
         assert worst["start_step_mv"] == pytest.approx(-3)
+        assert worst["constant_term_pct"] == pytest.approx(-2.1)
         assert worst["slope_mv_ns"] == pytest.approx(29)
         assert worst["cut_pulses"] == 1
 

@@ -34,8 +34,16 @@ def period_figures(wave, start, end):
     if None in edges:
         raise MeasureError(f"a pwm edge does not reach 10 and 90% in the period at {start:.4g} s")
     step, slope = start_step(time, wave["v(ramp)"], wave["v(vbot)"], rst_end, FIT_FROM, FIT_TO)
-    return {"t_rise": rise - rst_end, "t_fall": fall - cross, "edge": max(edges), "step": step, "slope": slope,
-            "cut": cut}
+    t_rise, t_fall = rise - rst_end, fall - cross
+    return {"t_rise": t_rise, "t_fall": t_fall, "edge": max(edges), "step": step, "slope": slope, "cut": cut,
+            "constant": constant_term(t_fall, t_rise, step, slope, end - start)}
+
+
+def constant_term(t_fall, t_rise, step, slope, period):
+    """Signed duty offset b of D = (Venv - Vbot - Vped) / (S T) + (t_fall - t_rise) / T."""
+    if slope <= 0 or period <= 0:
+        raise MeasureError(f"slope {slope:.3g} V/s or period {period:.3g} s is not positive")
+    return (t_fall - t_rise) / period - step / (slope * period)
 
 
 def summary(figures):
@@ -43,12 +51,14 @@ def summary(figures):
     t_fall = np.array([f["t_fall"] for f in figures])
     t_rise = np.array([f["t_rise"] for f in figures])
     steps = np.array([f["step"] for f in figures])
+    constants = np.array([f["constant"] for f in figures])
     return {
         "t_rise_ps": 1e12 * t_rise.max(),
         "delay_max_ps": 1e12 * t_fall.max(),
         "delay_skew_ps": 1e12 * np.abs(t_fall - t_rise).max(),
         "edge_max_ps": 1e12 * max(f["edge"] for f in figures),
         "start_step_mv": 1e3 * steps[np.argmax(np.abs(steps))],
+        "constant_term_pct": 1e2 * constants[np.argmax(np.abs(constants))],
         "slope_mv_ns": 1e-6 * np.mean([f["slope"] for f in figures]),
         "cut_pulses": int(sum(f["cut"] for f in figures)),
     }
