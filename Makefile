@@ -1,5 +1,5 @@
 CONFIG := signoff/scaduty.toml
-CORNERS := tt ss_hot ss_cold ff_cold
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
 .PHONY: all rtl pwm test check detector plots clean
@@ -14,7 +14,7 @@ build/rtl/scaduty_cal: rtl/scaduty_cal.sv rtl/scaduty_cal_cosim.sv
 	iverilog -g2012 -Wall -s scaduty_cal_cosim -o $@ $^
 
 # MAIN JOB
-pwm: rtl
+pwm: rtl layout
 	signoff sim $(CONFIG) pwm --corner tt
 	@cat build/signoff/scaduty.sim.pwm/spec/pwm/tt/post.log
 
@@ -22,22 +22,66 @@ pwm: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: rtl test
-	status=0; signoff run $(CONFIG) || status=$$?; \
+check: rtl layout test
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # LONGER RUNS
+# Outside CI, each on the block schematics in $(SPICE), with a table at the end.
+SPICE ?= spice
+RUNS ?= build/runs
+JOBS ?= 3
+
+.PHONY: drift seeds startup crossed
+
 detector:
-	mkdir -p build/detector
-	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) detector --corner $$corner | tee build/detector/$$corner.txt || exit 1; \
-	done
+	status=0; signoff sim sweeps/detector.toml detector detector_offset -j $(JOBS) -D spice=$(SPICE) \
+	  --out $(RUNS)/detector || status=$$?; \
+	$(PYTHON) tools/figures.py $(RUNS)/detector detector decision_errors residual_pct ripple_mv margin_mv \
+	  decide_ns width_adjust_ps duty_81_pct || status=1; \
+	$(PYTHON) tools/figures.py $(RUNS)/detector detector_offset offset_mv hysteresis_mv || status=1; \
+	exit $$status
+
+drift: rtl
+	$(PYTHON) tools/drift.py --spice $(SPICE) --out $(RUNS)/drift --jobs $(JOBS)
+
+seeds: rtl
+	status=0; signoff sim sweeps/seeds.toml pwm -j $(JOBS) -D spice=$(SPICE) --out $(RUNS)/seeds || status=$$?; \
+	$(PYTHON) tools/figures.py $(RUNS)/seeds pwm cal_code duty_error_pct bad_pulses cal_time_us || status=1; \
+	exit $$status
+
+startup: rtl
+	status=0; signoff sim sweeps/startup.toml pwm -j $(JOBS) -D spice=$(SPICE) --out $(RUNS)/startup || status=$$?; \
+	$(PYTHON) tools/startup.py $(RUNS)/startup || status=1; \
+	exit $$status
+
+crossed:
+	status=0; signoff sim sweeps/crossed.toml bias_loop edges offset detector -j $(JOBS) -D spice=$(SPICE) \
+	  --out $(RUNS)/crossed || status=$$?; \
+	$(PYTHON) tools/figures.py $(RUNS)/crossed bias_loop phase_margin_deg unity_gain_mhz dc_gain_db startup_ns \
+	  punit_ua nunit_ua || status=1; \
+	$(PYTHON) tools/figures.py $(RUNS)/crossed edges delay_max_ps delay_skew_ps edge_max_ps start_step_mv \
+	  constant_term_pct cut_pulses trim_code || status=1; \
+	$(PYTHON) tools/figures.py $(RUNS)/crossed offset offset_mv hysteresis_mv || status=1; \
+	$(PYTHON) tools/figures.py $(RUNS)/crossed detector decision_errors residual_pct ripple_mv margin_mv \
+	  decide_ns || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
 
 # DATASHEET PLOT
-# Needs matplotlib and the pwm bench at every corner.
-plots:
+# Needs matplotlib and the pwm bench at every corner, with the core extracted.
+plots: rtl layout
 	signoff sim $(CONFIG) pwm --corner tt,ss_hot,ss_cold,ff_cold
 	cd tools && $(PYTHON) plot_duty.py ../build/signoff/scaduty.sim.pwm/spec/pwm ../doc/duty_error.png
+
+# LAYOUT
+# The GDS stays in build/ and is never committed. The PNG is committed.
+.PHONY: layout layout-plot
+
+layout:
+	$(PYTHON) layout/core.py build/gds/core.gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png

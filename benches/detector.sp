@@ -1,30 +1,46 @@
-detector settling and decisions behind the pwm driver
-.include spice/driver.spice
+detector settling and decisions behind the core's driver
+.include spice/bias.spice
+.include spice/core.spice
 .include spice/detector.spice
 
 .param T=7.142857n
+.param adjust=0
 
-* SUPPLY
+* SUPPLY AND REFERENCES
 vsup vdd 0 pwl(0 0 20n {vdd})
 vgnd vss 0 0
+vvbot vbot_source 0 pwl(0 0 20n 0.1)
+rvbot vbot_source vbot 20
 
-* DRIVER INPUT
+* ENVELOPE AS A PULSE TRAIN
 * Duty segments in series, each active for its own count of periods: 81%
 * through the precharge and until fully settled, then 70, 81, 90 and 79% for
-* 32 periods each. A pulse width of D*T-50p gives D at the 50% crossings.
-vseg0 in0 0 pulse(0 {vdd} 0 50p 50p {0.81*T-50p} {T} 72)
-vseg1 in1 in0 pulse(0 {vdd} {72*T} 50p 50p {0.70*T-50p} {T} 32)
-vseg2 in2 in1 pulse(0 {vdd} {104*T} 50p 50p {0.81*T-50p} {T} 32)
-vseg3 in3 in2 pulse(0 {vdd} {136*T} 50p 50p {0.90*T-50p} {T} 32)
-vseg4 in4 in3 pulse(0 {vdd} {168*T} 50p 50p {0.79*T-50p} {T} 32)
-rin in4 drvin 50
-xdrv vdd vss drvin pwm driver
+* 32 periods each. A width of D*T-50p gives D at the 50% crossings of env, and
+* adjust moves every width so that the pwm average, which the filter sees,
+* is 81% of vdd in the first segment.
+vbase in0 0 0.1
+vseg0 in1 in0 pulse(0 0.2 0 50p 50p {0.81*T-50p+adjust} {T} 72)
+vseg1 in2 in1 pulse(0 0.2 {72*T} 50p 50p {0.70*T-50p+adjust} {T} 32)
+vseg2 in3 in2 pulse(0 0.2 {104*T} 50p 50p {0.81*T-50p+adjust} {T} 32)
+vseg3 in4 in3 pulse(0 0.2 {136*T} 50p 50p {0.90*T-50p+adjust} {T} 32)
+vseg4 in5 in4 pulse(0 0.2 {168*T} 50p 50p {0.79*T-50p+adjust} {T} 32)
+renv in5 env 100
+vramp ramp_source 0 pwl(0 0 20n 0.2)
+rramp ramp_source ramp 100
+
+* CORE AS THE DRIVER
+* The ramp pin is held at mid-scale and blank is off, so pwm follows env
+* with the comparator's delays and the driver's edges.
+xbias vdd vss vbot pgate pcasc ngate bias
+xcore vdd vss env ramp vss ngate pwm core
 cgate pwm vss 0.5p
 
 * HOLD AND STROBE THROUGH KIT BUFFERS
-* Precharge through the first 16 periods, as in the warm-up. Each strobe rises 31 periods after
-* its segment starts and stays high for one period.
-vhold holdsrc 0 pwl(0 {vdd} {16*T} {vdd} {16*T+50p} 0)
+* Precharge through the first 36 periods, until the bias has settled, so the
+* filter starts at the divider output with the drive already at 81%. Each
+* strobe rises 31 periods after its segment starts and stays high for one
+* period.
+vhold holdsrc 0 pwl(0 {vdd} {36*T} {vdd} {36*T+50p} 0)
 rhold holdsrc holdin 50
 xbhold hold holdin vdd vss sg13g2_buf_2
 vstrobe strobesrc 0 pwl(0 0
@@ -43,11 +59,35 @@ xload highbuf high vdd vss sg13g2_buf_1
 
 .control
 set num_threads=1
+let tp = 7.142857e-9
+
+* WIDTH CORRECTION
+* A first run measures the pwm average over 24 periods of the 81% segment,
+* and every width moves by the shortfall before the main run. Vectors of the
+* first run are gone once the main run starts, so its results are carried in
+* shell variables.
+let avg_from = 44*tp
+let avg_to = 68*tp
+tran 0.5n 490n
+let vfirst = v(vdd)[length(v(vdd))-1]
+let pwm_first = -1
+meas tran pwm_first avg v(pwm) from=$&avg_from to=$&avg_to
+let adjust = (0.81 - pwm_first/vfirst)*tp
+let width_adjust_ps = 1e12*adjust
+let first_valid = pwm_first gt 0
+set first_valid = $&first_valid
+set width_adjust_ps = $&width_adjust_ps
+alterparam adjust = $&adjust
+reset
+
+* MAIN RUN
 tran 0.5n 1428n
 
 let vfinal = v(vdd)[length(v(vdd))-1]
 let half = vfinal/2
-let tp = 7.142857e-9
+let pwm_81 = -1
+meas tran pwm_81 avg v(pwm) from=$&avg_from to=$&avg_to
+let duty_81_pct = 100*pwm_81/vfinal
 
 * SETTLING OF THE 70 TO 81% STEP
 * The step starts at period 104 and is strobed at period 135. The residual
@@ -71,7 +111,7 @@ let t_b = 135*tp
 meas tran filt_end avg v(xdet.filt2) from=$&t_a to=$&t_b
 let residual_pct = 100*(filt_end - filt_final)/(filt_before - filt_final)
 let ripple_mv = 1000*ripple
-let valid = (filt_before gt 0) & (filt_end gt 0) & (filt_final gt 0) & (ripple gt 0)
+let valid = (filt_before gt 0) & (filt_end gt 0) & (filt_final gt 0) & (ripple gt 0) & ($first_valid gt 0) & (pwm_81 gt 0)
 
 * DECISIONS
 * The strobe at 70% only sets high low, so that both later strobes toggle
@@ -80,9 +120,8 @@ let valid = (filt_before gt 0) & (filt_end gt 0) & (filt_final gt 0) & (ripple g
 * delay runs from the strobe to the fall of setb or resetb (either_low), so
 * that it is found whether or not the decision toggles high. The margin is the latch
 * input at the strobe, signed so that it is positive when it favours the
-* expected decision. The driver's own skew moves the pwm average away from
-* the nominal duty, and the margin shows how much of the 12 mV per percent
-* is left.
+* expected decision. With the widths set on the pwm average it is 1% of vdd
+* less the filter's residual and the latch's offset.
 compose strobe_cycle values 103 135 199
 compose expected values 0 1 0
 compose counted values 0 1 1
@@ -136,6 +175,8 @@ if valid gt 0.5
   echo "ripple_mv = $&ripple_mv"
   echo "decide_ns = $&decide_ns"
   echo "margin_mv = $&margin_mv"
+  echo "width_adjust_ps = $width_adjust_ps"
+  echo "duty_81_pct = $&duty_81_pct"
 else
   echo "a measurement found no event"
 end

@@ -2,9 +2,14 @@ scaduty whole circuit, calibration and duty sweep
 .include spice/scaduty.spice
 
 .param period=7.142857n
+.param clock_start=30n
 .param release=100n
-.param sweep=1690n
 .param dwell='10*period'
+* Each envelope step lands 0.1 ns after a rising clock edge, inside the
+* reset. A step later in the period can pass the ramp twice.
+.param sweep='clock_start+234*period+0.1n'
+.param stop='sweep+5*dwell+2*period'
+.csparam stop_time={stop}
 
 * SUPPLY AND REFERENCES
 vsup vdd 0 pwl(0 0 20n {vdd})
@@ -12,18 +17,18 @@ vvbot vbot_source 0 pwl(0 0 20n 0.1)
 rvbot vbot_source vbot 20
 
 * CLOCK AND RESET
-vclk clk_source 0 pulse(0 {vdd} 30n 50p 50p {period/2-50p} {period})
+vclk clk_source 0 pulse(0 {vdd} {clock_start} 50p 50p {period/2-50p} {period})
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 {release} 0 {release+100p} {vdd})
 rrst rst_source rst_n 1k
 
 * ENVELOPE: 80% during calibration, then 15 30 50 70 85%
 venv env_source 0 pwl(0 0 20n 0.26
-+ {sweep+0*dwell} 0.26 {sweep+0*dwell+1n} 0.13
-+ {sweep+1*dwell} 0.13 {sweep+1*dwell+1n} 0.16
-+ {sweep+2*dwell} 0.16 {sweep+2*dwell+1n} 0.20
-+ {sweep+3*dwell} 0.20 {sweep+3*dwell+1n} 0.24
-+ {sweep+4*dwell} 0.24 {sweep+4*dwell+1n} 0.27)
++ {sweep+0*dwell} 0.26 {sweep+0*dwell+50p} 0.13
++ {sweep+1*dwell} 0.13 {sweep+1*dwell+50p} 0.16
++ {sweep+2*dwell} 0.16 {sweep+2*dwell+50p} 0.20
++ {sweep+3*dwell} 0.20 {sweep+3*dwell+50p} 0.24
++ {sweep+4*dwell} 0.24 {sweep+4*dwell+50p} 0.27)
 renv env_source env 100
 
 * DEVICE UNDER TEST
@@ -53,7 +58,9 @@ xbuf_trim0 trim0 trim0_l vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(env) v(pwm) v(vdd) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsup)
-tran 100p 2060n
+
+tran 100p $&stop_time
+
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

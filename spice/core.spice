@@ -7,9 +7,9 @@ xref ptail ngate vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ; two ngate units, 20 uA
 xdiode ptail ptail vdd vdd sg13_lv_pmos w=8u l=0.25u ng=2 ; 20 uA reference of the tails
 
 * INPUT STAGE
-* Resistor loads keep the pair's drain node light, so the stage settles in
-* about 0.1 ns behind the 28 mV/ns ramp; rppd matches far better than MOS
-* loads of the same capacitance.
+* Resistor loads keep the pair's drain node light, because rppd matches far
+* better than MOS loads of the same capacitance. The stage still lags the
+* 28 mV/ns ramp by its own RC, about 0.16 ns at ss_hot.
 xtail1 tail1 ptail vdd vdd sg13_lv_pmos w=160u l=0.25u ng=20 ; 20 references, 400 uA for the input gm
 xinr a1r ramp tail1 tail1 sg13_lv_pmos w=96u l=0.2u ng=24 ; 19 um2, L above 0.13 um for the length mismatch
 xine a1e env tail1 tail1 sg13_lv_pmos w=96u l=0.2u ng=24 ; matches xinr
@@ -48,23 +48,6 @@ xnp1 nor stage4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; rise path shared with x
 xnp2 stop blank nor vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; times the rising edge from blank
 xnn1 stop stage4 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ; timed edge, fanout about 6 into the driver
 xnn2 stop blank vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; holds stop low, not timed
-
-* WIRE LOADS
-cw_ptail ptail vss 10f
-cw_tail1 tail1 vss 8f
-cw_a1r a1r vss 3f
-cw_a1e a1e vss 3f
-cw_tail2 tail2 vss 4f
-cw_b2r b2r vss 2f
-cw_b2e b2e vss 2f
-cw_tail3 tail3 vss 3f
-cw_c3r c3r vss 2f
-cw_c3e c3e vss 2f
-cw_tail4 tail4 vss 3f
-cw_mirror mirror vss 1f
-cw_stage4 stage4 vss 2f
-cw_nor nor vss 1f
-cw_stop stop vss 2f
 .ends comparator
 
 .subckt driver vdd vss stop pwm
@@ -78,16 +61,9 @@ xp1 mid stop vdd vdd sg13_lv_pmos w=30u l=0.13u ng=4 ; effort about 3 into the o
 * OUTPUT STAGE
 xn2 pwm mid vss vss sg13_lv_nmos w=30u l=0.13u ng=6 ; 90 ps fall into 0.5 pF at ss_hot
 xp2 pwm mid vdd vdd sg13_lv_pmos w=44u l=0.13u ng=15 ; 160 ps rise at ss_hot, kept small to lighten mid
-
-* WIRE LOADS
-cw_mid mid vss 2f
-cw_pwm pwm vss 4f
 .ends driver
 
 .subckt core vdd vss env ramp blank ngate pwm
 xcomparator vdd vss env ramp blank ngate stop comparator
 xdriver vdd vss stop pwm driver
-
-* WIRE LOADS
-cw_stop stop vss 2f
 .ends core

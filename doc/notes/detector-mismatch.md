@@ -40,3 +40,9 @@ The wider pair adds gate capacitance on filt2, which slowed the second filter se
 The delay runs from the strobe to the fall of setb or resetb. The hysteresis is below the 0.5 mV step of the testbench. Both inputs see the same pair, switch, r2 and c2, so the kickback stays common mode.
 
 On the detector testbench at tt with four seeds, two seeds decided wrongly at the 81% strobe, where the latch input was only 0.6 and 1.0 mV. That margin is set by the driver's duty loss (see Detector testbench: margin of the 81% strobe), not by the latch, and lies within one sigma of the new offset.
+
+With the testbench's widths now set on the pwm average (see Detector
+testbench: margin of the 81% strobe), four tt seeds decide correctly,
+with 9.8 to 10.6 mV at the latch input, and the offset testbench repeats
+1.79 mV sigma on 20 seeds (`make detector`, frozen netlists of commit a3a885b,
+schematic, 2026-12-20).
