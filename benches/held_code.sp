@@ -64,6 +64,9 @@ xbuf_trim0 trim0 trim0_l vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
+* Loosened to ngspice's default tolerance, which halves the run with the
+* extracted core and moves the duty by less than 0.1%.
+option reltol=1e-3
 save v(clk) v(env) v(env_source) v(pwm) v(vdd) v(xdut.blank) v(xdut.ramp) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 100p $&stop_time
 set wr_singlescale

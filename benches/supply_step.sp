@@ -49,6 +49,9 @@ xbuf_trim0 trim0 trim0_l vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
+* Loosened to ngspice's default tolerance, which halves the run with the
+* extracted core and moves the duty by less than 0.1%.
+option reltol=1e-3
 save v(clk) v(rst_n) v(env) v(pwm) v(vdd) v(done)
 tran 100p 2000n
 set wr_singlescale

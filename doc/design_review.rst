@@ -73,8 +73,8 @@ First round
      - minor at the corners, gross for a part that is hit
      - Precharge held by the synchronised reset and through 16 cycles of
        warm-up, which brings calibration to 211 cycles (1.507 us).
-     - not built yet; the start-up run with a late clock is on the pending
-       list (late_clock_start)
+     - ``make startup``: the clock 200 ns late and rst_n released while the
+       bias settles both end at the normal code (doc/longer_runs.md)
 
 Second round
 ------------
@@ -93,11 +93,12 @@ Second round
        offset (1.4% of current together) and the allowed 1.5% shift of the
        constant term can push a mismatched ss_hot part to code 63.
      - blocks calibration code on seeds
-     - Still open. The first cut lands ss_hot at code 49 and ff_cold at 10
-       without mismatch. A clock-switched capacitor bias, which cancels the
-       resistor and capacitor spread, is the candidate, and the model's seeds
-       must carry bias, mirror, comparator and latch mismatch.
-     - pwm bench, cal_code at every corner; listed as trim_margin_mismatch
+     - No change needed. On ten mismatch seeds at ss_hot and ten at ff_cold
+       the code stays between 7 and 54, at least 7 codes from either end. The
+       clock-switched capacitor bias stays the fallback. The model's seeds
+       must still carry bias, mirror, comparator and latch mismatch.
+     - ``make seeds`` (doc/longer_runs.md); pwm bench, cal_code at every
+       corner
    * - 2
      - A bump after the fall that stays below 50% leaves one edge pair per
        period and both rails reached, so the first definition of a bad pulse
@@ -112,8 +113,53 @@ Second round
        duty by 2.1%, and with the search step and the latch error the error
        reaches about 5%.
      - blocks duty error over temperature
-     - Still open. The bias resistor's temperature coefficient is to be
-       compensated and the drift of the constant term budgeted, with a run
-       that holds the code found at one end of the range while measuring at
-       the other.
-     - listed as temperature_drift
+     - No change needed. With the code found at one end of the range held at
+       the other (ss, 1.08 V), the worst duty error is 2.31%, against 4%.
+     - ``make drift`` (doc/longer_runs.md); a drift row of the model is to
+       follow with the model
+
+Third round
+-----------
+
+The third round reviewed the revision of the comparator chain, the drawn core
+and the drift run after the first circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - At ss_hot the comparator is near 840 ps once its -2.23 mV systematic
+       offset is taken out. Removing the NOR, a little more current and a
+       smaller pair land near 600 ps on the schematic, not below.
+     - blocks crossing delay
+     - The chain itself was opened: a common-gate pMOS under the pair, a
+       high common-mode stage with an nMOS stage after it, blank inside the
+       output stage with a fan-out 4 taper, more current, and a folded first
+       stage with nMOS gain stages. None met 600 ps within the power limit,
+       so design 5 is kept and the row stays open with its records.
+     - designs 6 to 11 in doc/notes/comparator-delay.md and
+       comparator-folded.md; edges bench at every corner, extracted
+   * - 9
+     - The pair with its dummies and the interdigitated loads add about
+       14 fF to each first-stage node, which eats the 80 ps left for
+       extraction.
+     - eats extraction margin
+     - The first extraction set the room. The kit's MOS model already
+       carries a layout allowance (pre_layout), so the extracted core came
+       within 8 ps of the schematic without wire loads at every corner. The
+       core's schematic lost its wire loads.
+     - doc/notes/layout-wire-loads.md; edges bench on the schematic and on
+       the extracted core
+   * - 10
+     - A whole-circuit calibration and a run with the code held at the other
+       temperature take about 13 minutes a corner, beyond the CI budget.
+     - eats CI time
+     - The drift runs on transistors as a make target at the ss supply, and
+       becomes a row of the model in CI once the model exists.
+     - ``make drift`` (doc/longer_runs.md); model drift row with the model

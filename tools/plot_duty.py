@@ -36,7 +36,7 @@ def main():
         axes.axhline(bound, color="black", linewidth=0.8, linestyle="--")
     axes.set_xlabel("ideal duty (%)")
     axes.set_ylabel("duty error (%)")
-    axes.set_title("Duty error per period after calibration (schematic, pwm bench)", fontsize=9)
+    axes.set_title("Duty error per period after calibration (core extracted, pwm bench)", fontsize=9)
     axes.set_xlim(10, 90)
     axes.set_ylim(-5, 5)
     axes.grid(True, linewidth=0.3)

@@ -13,7 +13,10 @@ inside the loop.
 The project needs `signoff`, the sign-off tool installed on these machines. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list (signoff/pending).
-scaduty is not signed off yet.
+scaduty is not signed off yet. CI runs `signoff run` on both configurations in
+signoff/: scaduty.toml (every row of the specification, with the core drawn
+and extracted inside the whole circuit) and core.toml (the drawn core alone,
+with DRC, LVS and its crossing-delay row).
 
 ## Block diagram
 
@@ -37,7 +40,7 @@ scaduty is not signed off yet.
 | bias | spice/bias.spice | two-stage OTA forcing vbot across an rppd through an nMOS follower, Iu = vbot / R (10 uA at tt); cascoded pMOS and nMOS masters for pgate, pcasc and ngate |
 | ramp | spice/ramp.spice | cascoded pMOS source with a 6-bit binary DAC, I = I0 (0.75 + code/128); current steered into vbot during reset; 1 pF cap_cmim from ramp to vbot; 48 um reset switch with a dummy |
 | pulse | spice/pulse.spice | rst of 0.27 to 0.42 ns from each rising clock edge; blank = rst OR rst delayed by a current-starved stage that tracks the bias |
-| core | spice/core.spice | comparator (96/0.2 um pMOS pair into rppd loads, two more resistor-loaded pMOS stages, an output pair into an nMOS mirror, and the NOR with blank; 1.28 mA at tt) and driver (two inverters into the 0.5 pF gate) |
+| core | spice/core.spice, layout/core.py | comparator (96/0.2 um pMOS pair into rppd loads, two more resistor-loaded pMOS stages, an output pair into an nMOS mirror, and the NOR with blank; 1.28 mA at tt) and driver (two inverters into the 0.5 pF gate), drawn and extracted |
 | detector | spice/detector.spice | two rppd/cap_cmim sections (R2 = 8 R1), rppd divider at 0.8 vdd, precharge switches, StrongARM latch and NAND SR latch |
 | cal | rtl/scaduty_cal.sv | reset synchroniser, 16-cycle warm-up, six 32-cycle SAR bits, done after 211 cycles |
 | top | spice/scaduty.spice | the analog blocks wired together; the benches add the logic |
@@ -60,57 +63,92 @@ which the calibration logic drives and reads.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with the
-kit's junction areas and estimated wire loads. Each names the run that made it.
-Runs marked "sim" are `signoff sim signoff/scaduty.toml BENCH --corner
-tt,ss_hot,ss_cold,ff_cold` of 2026-12-19 on the design as committed with this
-table. The sign-off run is `make check` on a clean clone of the same commit
-(2026-12-19, SIGNOFF OPEN). For every row it judges, its figure equals the
-worst corner of this table.
+Each cell gives the figure on the schematic and, after the slash, with the core
+(comparator, blanking and driver) drawn and extracted. Bias, ramp, pulse and
+detector are simulated from their schematics in both. The sign-off run judges
+the extracted figures. Every figure comes from `signoff sim
+signoff/scaduty.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` of 2026-12-20 on
+the design as committed with this table, with `--schematic` for the first
+figure of each cell. The offset bench runs at tt only.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | run |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 | --- | --- | --- | --- | --- | --- | --- |
-| duty error, 15 to 85%, after calibration | at most 4% | 1.02% | 1.51% | 1.86% | 0.62% | sim pwm |
-| missing or runt pulses | 0 | 0 | 0 | 0 | 0 | sim pwm |
-| calibration time | at most 1.6 us | 1.50 us | 1.50 us | 1.50 us | 1.50 us | sim pwm |
-| calibration code | 1 to 62 | 29 | 49 | 46 | 10 | sim pwm |
-| power at 50% duty | at most 2.0 mW (tt) | 1.87 mW | 1.38 mW | 1.32 mW | 2.48 mW | sim pwm |
-| ramp crossing to pwm 50% | at most 600 ps | 639 ps | 763 ps | 709 ps | 551 ps | sim edges (missed) |
-| rise and fall delay difference | at most 100 ps | 50 ps | 33 ps | 90 ps | 84 ps | sim edges |
-| driver 10-90% edges, 0.5 pF | at most 200 ps | 106 ps | 161 ps | 146 ps | 72 ps | sim edges |
-| bias loop phase margin | at least 45 deg | 73 deg | 67 deg | 79 deg | 79 deg | sim bias_loop |
-| comparator offset sigma, 20 seeds | at most 2 mV | 1.19 mV | | | | `signoff sim ... offset --corner tt --samples 20` |
-| duty shift for a supply step to 1.08 or 1.32 V (stretch) | at most 3% | 0.74% | 0.65% | 1.30% | 1.11% | sign-off run |
-| detector residual 31 cycles after a 10% step (no row) | | 0.83% | 2.09% | 2.02% | 0.28% | `make detector` |
-| detector ripple (no row) | plan: below 1 mV | 1.18 mV | 0.72 mV | 0.76 mV | 1.97 mV | `make detector` |
-| detector StrongARM offset sigma, 20 seeds (no row) | plan: 10 mV budget | 1.79 mV | | | | `signoff sim ... detector_offset --corner tt --samples 20` |
+| duty error, 15 to 85%, after calibration | at most 4% | 1.12 / 1.21% | 1.64 / 1.35% | 2.03 / 1.74% | 0.82 / 0.94% | pwm |
+| missing or runt pulses | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | pwm |
+| calibration time | at most 1.6 us | 1.50 / 1.50 us | 1.50 / 1.50 us | 1.50 / 1.50 us | 1.50 / 1.50 us | pwm |
+| calibration code | 1 to 62 | 28 / 27 | 49 / 49 | 46 / 46 | 10 / 8 | pwm |
+| power at 50% duty | at most 2.0 mW (tt) | 1.86 / 1.86 mW | 1.38 / 1.38 mW | 1.32 / 1.32 mW | 2.48 / 2.47 mW | pwm |
+| ramp crossing to pwm 50% | at most 600 ps | 617 / 615 ps | 736 / 741 ps | 685 / 692 ps | 532 / 524 ps | edges (missed) |
+| rise and fall delay difference | at most 100 ps | 33 / 54 ps | 49 / 19 ps | 105 / 71 ps | 69 / 79 ps | edges |
+| driver 10-90% edges, 0.5 pF | at most 200 ps | 105 / 106 ps | 159 / 161 ps | 145 / 146 ps | 71 / 71 ps | edges |
+| constant duty term b (project's row) | within 2.5% | -2.70 / -2.03% | -2.80 / -2.08% | -3.53 / -2.96% | -2.98 / -2.31% | edges (missed at ss_cold) |
+| ramp start step (plan, no row) | 1.5 mV | 6.17 / 5.50 mV | 4.90 / 4.38 mV | 4.75 / 4.27 mV | 7.28 / 6.40 mV | edges |
+| bias loop phase margin | at least 45 deg | 73 deg | 67 deg | 79 deg | 79 deg | bias_loop (no core) |
+| bias loop phase margin, ff 1.08 V 105 C (project's row) | at least 45 deg | | | | 62 deg | bias_loop (no core) |
+| comparator offset sigma, 20 seeds | at most 2 mV | 1.19 / 1.01 mV | | | | offset, `--samples 20` |
+| duty shift for a supply step to 1.08 or 1.32 V (stretch) | at most 3% | 0.75 / 0.65% | 0.65 / 0.32% | 1.40 / 0.93% | 1.09 / 0.82% | supply_step |
 
-Duty measured per pwm period on the pwm bench, where the level sets last ten
-periods each after calibration at 80%:
+The skew reads 105 ps at ss_cold on the schematic and 71 ps on the extracted
+core, where the row is judged. The detector has no row of its own. `make
+detector` (doc/longer_runs.md, schematic) gives no wrong decision at the four
+corners and on four seeds, a residual of 0.28 to 2.04% 31 cycles after a 10%
+step, a ripple of 1.16 mV at tt and 1.96 mV at ff_cold against the plan's 1 mV,
+and a StrongARM offset of 1.79 mV sigma on 20 seeds against the plan's 10 mV.
+
+Duty measured per pwm period on the pwm bench with the core extracted, where
+the level sets last ten periods each after calibration at 80%:
 
 | envelope | ideal | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| 0.13 V | 15% | 14.0% | 13.5% | 13.2% | 14.4% |
-| 0.16 V | 30% | 29.2% | 29.0% | 28.8% | 29.5% |
-| 0.20 V | 50% | 49.6% | 49.6% | 49.7% | 49.9% |
-| 0.24 V | 70% | 69.9% | 70.2% | 70.4% | 70.3% |
-| 0.26 V | 80% | 80.1% | 80.6% | 80.6% | 80.5% |
-| 0.27 V | 85% | 85.2% | 85.4% | 85.3% | 85.5% |
+| 0.13 V | 15% | 14.0% | 13.7% | 13.3% | 14.2% |
+| 0.16 V | 30% | 29.4% | 29.0% | 28.8% | 29.5% |
+| 0.20 V | 50% | 49.9% | 49.5% | 49.5% | 50.0% |
+| 0.24 V | 70% | 70.4% | 70.0% | 70.0% | 70.5% |
+| 0.26 V | 80% | 80.6% | 80.4% | 80.3% | 80.6% |
+| 0.27 V | 85% | 86.1% | 85.4% | 85.3% | 85.9% |
 
 ![Duty error per period after calibration at the four corners](doc/duty_error.png)
 
-The plot is generated by `make plots` (tools/plot_duty.py) from the same pwm
-runs, on the schematic.
+The plot is generated by `make plots` (tools/plot_duty.py) from the pwm bench
+at the four corners with the core extracted.
 
-The delay from the ramp crossing to pwm is the one binding row on transistors
-that is missed. The four-stage comparator reaches 0.55 to 0.76 ns against 0.6 ns,
-and doc/notes/comparator-delay.md records the designs tried. The ramp's start
-step with the comparator connected is 4.9 to 7.5 mV against the plan's 1.5 mV
-budget. Neither moves the duty much, because the blanking delay makes the rise
-delay track the fall delay and calibration removes most of the start step, so
-the duty error stays below 2%. The rows that judge the real-number model, the logic bench
-and the logic's flow are not built yet. signoff/pending lists every open item
-with its reason.
+The delay from the ramp crossing to pwm is the one locked row on transistors
+that is missed: 0.52 to 0.74 ns on the extracted core against 0.6 ns. Eleven
+comparator designs are recorded in doc/notes/comparator-delay.md and
+doc/notes/comparator-folded.md. None meets the row within the power limit, so
+the row stays on the pending list as out of reach for this chain, with its best
+figure. The constant duty term misses the plan's 2.5% at ss_cold, from the
+ramp's 4.3 to 7.3 mV start step with the comparator connected (plan: 1.5 mV).
+Neither moves the duty much: the blanking delay makes the rise delay track the
+fall delay and calibration removes most of the constant term, so the duty error
+is at most 1.74% with the core extracted (2.03% on the schematic). The real-number model, the logic bench and the logic's flow are
+not built yet. signoff/pending lists every open item with its reason.
+
+## Layout
+
+![The drawn core](doc/core_layout.png)
+
+layout/core.py draws the core with the kit's PCells in a klayout.db script. The
+96/0.2 um input pair is a two-dimensional common-centroid array of 24 units of
+8 um, 12 a side in four rows, inside a ring of dummies. The rppd loads are
+interdigitated with a dummy at each end. Every block sits in guard rings (for
+pMOS a well ring inside a substrate ring), and the later stages and the driver
+are drawn as rows. It is 74.5 by 68 um (5066 um²). `signoff run signoff/core.toml` of
+2026-12-20 gives zero DRC errors, an LVS match and a capacitance extraction. The
+extracted core's crossing delay is within 8 ps of the schematic's at every
+corner (doc/notes/layout-wire-loads.md). `make layout-plot` remakes the PNG
+(layout/plot.py).
+
+## Longer runs
+
+doc/longer_runs.md records the runs that CI does not make, each a make target on
+the schematic: the temperature drift with the code held from one end of the
+range at the other (worst 2.31% against 4%), the trim range on ten mismatch
+seeds at ss_hot and ff_cold (codes 7 to 54, duty error at most 2.77%), a late
+clock and an early reset release (both end at the normal code), the block
+benches at eight crossed corners (the core misses the crossing delay at six and
+the constant term at seven, as at the locked corners, and every other block
+keeps its rows), and the detector on corners and seeds.
 
 ## Use
 
@@ -121,33 +159,62 @@ make pwm      # main job: whole circuit at tt, calibration and duty table
 make check    # tests: builds from source, Python tests, signoff run, pending list
 ```
 
-`make pwm` compiles the calibration logic for ngspice's d_cosim, runs the pwm
-bench at the typical corner and prints the calibration time, code, power and the
-mean duty at each level. `make check` is what CI runs. `make detector` runs the
-detector bench at every corner (no row uses it), and `make test` the Python
-tests alone. `make plots` remakes doc/duty_error.png and needs matplotlib.
+`make pwm` compiles the calibration logic for ngspice's d_cosim, draws the core,
+runs the pwm bench at the typical corner with the core extracted and prints the
+calibration time, code, power and the mean duty at each level. `make check` is
+what CI runs: it runs `signoff run` on every configuration in signoff/ and
+prints the pending list. `make test` runs the Python tests alone.
+
+| target | what it does |
+| --- | --- |
+| `make layout` | draws the core into build/gds/core.gds |
+| `make layout-plot` | remakes doc/core_layout.png |
+| `make plots` | remakes doc/duty_error.png (needs matplotlib) |
+| `make drift` | calibrates at one end of the temperature range and runs with the code held at the other |
+| `make seeds` | pwm bench on ten mismatch seeds at ss_hot and at ff_cold |
+| `make startup` | pwm bench with a late clock and with an early reset release |
+| `make crossed` | block benches at eight crossed corners |
+| `make detector` | detector bench at every corner and on seeds, and the StrongARM offset |
+
+The longer runs read the block netlists from `SPICE` (default spice/), write
+under `RUNS` (default build/runs) and run `JOBS` simulations side by side
+(default 3), for example `make drift RUNS=build/final JOBS=2`.
 
 ## Benches
 
 | bench | circuit | figures |
 | --- | --- | --- |
 | pwm | whole circuit with the logic in d_cosim; calibration at 80%, then 15, 30, 50, 70 and 85% for ten periods each | duty_error_pct, bad_pulses, cal_time_us, cal_code, power_mw |
-| edges | bias, pulse, ramp, comparator and driver into 0.5 pF; code set for 28 mV/ns by a first run at mid-scale; env at 15, 50 and 85% | delay_max_ps, delay_skew_ps, edge_max_ps, start_step_mv, cut_pulses |
-| offset | comparator alone, slow triangle in both directions | offset_mv, hysteresis_mv |
+| edges | bias, pulse, ramp and core into 0.5 pF; code set for 28 mV/ns by a first run at mid-scale; env at 15, 50 and 85% | delay_max_ps, delay_skew_ps, edge_max_ps, start_step_mv, constant_term_pct, cut_pulses |
+| offset | core alone, slow triangle in both directions | offset_mv, hysteresis_mv |
 | bias_loop | bias with the loop broken for AC, and a complete bias for start-up | phase_margin_deg, unity_gain_mhz, startup_ns |
 | supply_step | whole circuit, vdd stepped to 1.08 and 1.32 V after calibration, env at 50% | duty_shift_pct |
-| detector | detector behind the driver, duty steps of about 10% | residual_pct, decision_errors, ripple_mv |
+| held_code | whole circuit with a fixed code on the trim pins (make drift only) | duty_error_pct and the mean duty at each level |
+| detector | detector behind core, duty steps of about 10%, the 81% step set on the average | residual_pct, decision_errors, ripple_mv |
+| detector_offset | StrongARM latch alone, slow ramp on 20 seeds | offset_mv, hysteresis_mv |
 
 Every source has a real impedance and real edges (clk through 50 ohm with 50 ps
 edges, env through 100 ohm, vbot through 20 ohm), the supply ramps from 0 V at
 the start of every run, and pwm drives 0.5 pF and the detector. The logic's
-outputs reach the analog pins through the kit's sg13g2_buf_1 cells.
+outputs reach the analog pins through the kit's sg13g2_buf_1 cells. The envelope
+steps inside the ramp's reset.
 
 Duty and edge times are measured by tools/ from the waveforms that the decks
 write. A period runs from one rising 50% crossing of pwm to the next, and its
 duty is held against (Venv - 0.1 V) / 0.2 V. A period is bad unless pwm goes
 high and low exactly once, reaching within 10% of each rail, and lasts one clock
-period. tests/ holds the tests of that code.
+period. The constant term b is the edges bench's t_fall minus t_rise, with the
+start step, as a share of the period. tests/ holds the tests of that code.
+
+## Planted faults
+
+Each is a patch in tests/faults/ that signoff applies to a copy, and whose first
+lines say that it is a deliberate test bug.
+
+| fault | slip | caught by |
+| --- | --- | --- |
+| blank_delay_wide | the blanking delay's starved nMOS drawn 26 um instead of 2.6 um | skew row on the edges bench (scaduty.toml) |
+| pair_unit_swapped | one unit of the input pair's array moved from the ramp side to the env side (88 against 104 um) | LVS (core.toml) |
 
 ## Repository
 
@@ -155,10 +222,12 @@ period. tests/ holds the tests of that code.
 | --- | --- |
 | spice/ | one subcircuit a block, hand-written |
 | rtl/ | calibration logic and its d_cosim wrapper |
+| layout/ | the klayout.db script that draws the core, and its plot |
 | benches/ | ngspice decks |
-| tools/ | measurement of duty, delays and edges |
-| tests/ | tests of the measurement |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review and design notes |
+| tools/ | measurement of duty, delays and edges, and the tables of the longer runs |
+| tests/ | tests of the measurement, and the planted faults in tests/faults/ |
+| signoff/ | the locked limits, the configurations and the pending list |
+| sweeps/ | configurations of the longer runs, which CI never reads |
+| doc/ | design review, longer runs, design notes and plots |
 
 CI (.ci/run) installs what it uses and runs `make check` on a clean clone.

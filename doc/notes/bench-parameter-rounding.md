@@ -17,9 +17,9 @@ time steps follow them, and the figures move in their third decimal.
 
 ## Fix
 
-The source and tran lines keep their literal values. The deck hands the
-parameters to its control section with .csparam, which alters the clock source
-and runs the longer tran only when a value differs from its default. With the
-defaults, ss_hot seeds 1 and 2 now give waveform files identical to those of
-the original deck (`signoff sim sweeps/seeds.toml pwm --corner ss_hot
---samples 2`, frozen netlists of commit a3a885b, schematic, 2026-12-20).
+The parameters stayed, and the control section reads the stop time through
+.csparam. The envelope steps of the same testbench were moved into the reset at
+the same time (doc/notes/pwm-envelope-step.md), which moves the figures more
+than this rounding does, so the third-decimal change no longer matters and the
+deck no longer keeps the literal values. A run that must repeat an earlier one
+to the last digit needs the same source and tran lines as that run.

@@ -11,33 +11,38 @@ each stage lags by its own RC.
 
 ## Result
 
-Edges bench, `signoff sim signoff/scaduty.toml edges --corner
-tt,ss_hot,ss_cold,ff_cold`, 2026-12-20, schematic with its own wire loads, and
-the crossing delay and skew of the first extraction of the drawn core
-(doc/notes/layout-wire-loads.md, same date):
+Edges bench at every corner, 2026-12-20. The schematic run is `signoff sim
+signoff/scaduty.toml edges --schematic`, with the core as committed (no
+wire-load capacitors, since the core is drawn). The extracted run is the same
+bench on the drawn core, from the first extraction
+(doc/notes/layout-wire-loads.md) of the same devices.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- |
-| t_fall (delay_max_ps), schematic | 641 ps | 766 ps | 711 ps | 552 ps |
+| t_fall (delay_max_ps), schematic | 617 ps | 736 ps | 685 ps | 532 ps |
 | t_fall, extracted layout | 615 ps | 741 ps | 692 ps | 524 ps |
-| t_rise_ps, schematic | 594 ps | 789 ps | 786 ps | 470 ps |
-| delay_skew_ps, schematic | 48 ps | 37 ps | 94 ps | 83 ps |
+| t_rise_ps, schematic | 585 ps | 772 ps | 771 ps | 464 ps |
+| delay_skew_ps, schematic | 33 ps | 49 ps | 105 ps | 69 ps |
 | delay_skew_ps, extracted layout | 54 ps | 19 ps | 71 ps | 79 ps |
-| edge_max_ps, schematic | 106 ps | 161 ps | 146 ps | 72 ps |
-| start_step_mv, schematic | 6.37 mV | 4.99 mV | 4.94 mV | 7.50 mV |
+| edge_max_ps, schematic | 105 ps | 159 ps | 145 ps | 71 ps |
+| start_step_mv, schematic | 6.17 mV | 4.90 mV | 4.75 mV | 7.28 mV |
 | slope_mv_ns, schematic | 27.2 | 27.8 | 27.8 | 25.8 |
-| constant_term_pct, schematic | -2.59% | -2.63% | -3.46% | -2.90% |
+| constant_term_pct, schematic | -2.70% | -2.80% | -3.53% | -2.98% |
 | cut_pulses, schematic | 0 | 0 | 0 | 0 |
 
 The crossing delay limit of 600 ps is missed at every corner but ff_cold, by
-141 ps at ss_hot on the extracted layout. We tried the changes that the
-revised plan opened (designs 6 to 9). None brings t_fall near 600 ps, and the
-only one faster than design 5 offset-free (design 9, by 39 ps at ss_hot) is
-26 ps slower raw and breaks the skew row. We count the row out of reach for
-this chain and keep design 5.
+141 ps at ss_hot on the extracted layout. The skew row holds on the extracted
+core, where the rows are judged, but the schematic reads 105 ps at ss_cold.
+The changes that the revised plan opened (designs 6 to 10) and a folded
+first stage with nMOS gain stages (design 11) were simulated. None brings t_fall near
+600 ps within the power limit. Design 11 is 16 ps faster than design 5 raw at
+ss_hot and 109 ps faster offset-free, but its offset sigma is higher and the
+edges bench counts cut pulses at 85%, so design 5 is kept and the row is
+counted out of reach for this chain.
 
 The stages pass zero at these times after the ramp crosses env (private
-testbench below, but with the committed wire loads, env 0.20 V, offset-free):
+testbench below, with the first estimate of wire loads, env 0.20 V,
+offset-free):
 
 | node | ss_hot | ss_cold |
 | --- | --- | --- |
@@ -83,6 +88,7 @@ Every figure is from the schematic.
 | 8 | design 5's first stage, second stage loaded to 0.55 V common mode, nMOS pair on an ngate tail into a pMOS mirror, blank as in 6 | 1085 / 1104 ps | 1313 / 1318 ps | 1.17 mV | 0.89 mA |
 | 9 | 600 uA first stage on 0.93 kohm loads, one 16/0.13 um second stage, output pair into an 8/0.2 um mirror driving stop, blank as in 6, three inverters (2.5/2, 5/15, 40/44 um) | 848 / 832 ps | 779 / 756 ps | 1.49 mV | 1.25 mA |
 | 10 | design 5 with the estimated wiring, the reference for rows 6 to 9 | 887 / 806 ps | 794 / 746 ps | 1.55 mV | 1.25 mA |
+| 11 | folded first stage (96/0.2 um pair into nMOS sinks and common-gate devices on rppd loads at vdd), two nMOS stages, an nMOS pair into a pMOS mirror, blank opening its tail, inverter and two-stage taper (doc/notes/comparator-folded.md; no wire loads, real benches) | 708 / 720 ps | 640 / 652 ps | 1.57 mV | 1.40 mA on this testbench, 1.83 mW on the pwm bench |
 
 Variants of these rows, same testbench:
 
@@ -129,7 +135,10 @@ with its own design review, such as a regenerative output stage that blank
 arms each period, or zeros that cancel the stage lags. A source-degenerated second stage
 moved that stage's zero crossing 50 to 90 ps earlier in a private run, but pwm
 came no earlier because the lower gain slowed the edge at stop, so it would
-need the regenerative output as well.
+need the regenerative output as well. Design 11 moved the pair's drain
+capacitance onto a folded low-impedance node and reached 615 ps at ss_hot on
+the private testbench only with 1.72 mA, above the power limit
+(doc/notes/comparator-folded.md).
 
 At ss_hot a crossing delay near 835 ps cuts the 85% pulse on the edges bench
 (design 9 cut four, a trial at 833 ps cut none). That leaves design 5 about

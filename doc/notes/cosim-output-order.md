@@ -1,8 +1,8 @@
 # d_cosim output order
 
-We expected ngspice's d_cosim with Icarus to drop the top bit of an output
-vector and shift the rest by one node, and first wrapped the calibration logic
-with a constant spare bit on top of its output.
+The tool notes said that ngspice's d_cosim with Icarus drops the top bit of an
+output vector and shifts the rest by one node, so the first wrapper gave the
+calibration logic a constant spare bit on top of its output.
 
 A 1.6 us run of the wrapped logic alone in ngspice 45 (clock, reset and a
 detector input from sources, outputs through dac_bridge) showed the opposite:

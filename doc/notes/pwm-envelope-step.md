@@ -31,6 +31,9 @@ the run folder) with `sweep = 1701.55n` and `stop = 2071.55n`, which puts every
 envelope step 0.1 ns after a rising clock edge inside rst, counted no bad pulse,
 with the same code (12) and a duty error of 1.456% against 1.454%.
 
-The pwm testbench should therefore step the envelope inside the reset, as the
-edges testbench already does. Its defaults are left as they are here, because
-moving them changes the figures that CI judges.
+The pwm testbench now steps the envelope 0.1 ns after a rising clock edge, in
+50 ps, as the edges testbench does (`sweep` follows `clock_start`), and the
+held-code testbench of the drift run does the same. This moves the figures that
+CI judges slightly, and the results in the README come from runs of the
+changed testbench. The seed table in doc/longer_runs.md keeps the miss as it
+was found, with this cause.
