@@ -32,7 +32,7 @@ SPICE ?= spice
 RUNS ?= build/runs
 JOBS ?= 3
 
-.PHONY: drift seeds startup crossed
+.PHONY: drift seeds startup crossed vbot
 
 detector:
 	status=0; signoff sim sweeps/detector.toml detector detector_offset -j $(JOBS) -D spice=$(SPICE) \
@@ -67,14 +67,26 @@ crossed:
 	  decide_ns || status=1; \
 	exit $$status
 
+vbot: rtl layout
+	status=0; signoff sim sweeps/vbot.toml pwm -j $(JOBS) --out $(RUNS)/vbot || status=$$?; \
+	$(PYTHON) tools/figures.py $(RUNS)/vbot pwm duty_error_pct bad_pulses cal_code vbot_sink_ua || status=1; \
+	exit $$status
+
 clean:
 	rm -rf build
 
-# DATASHEET PLOT
-# Needs matplotlib and the pwm bench at every corner, with the core extracted.
-plots: rtl layout
-	signoff sim $(CONFIG) pwm --corner tt,ss_hot,ss_cold,ff_cold
-	cd tools && $(PYTHON) plot_duty.py ../build/signoff/scaduty.sim.pwm/spec/pwm ../doc/duty_error.png
+# DATASHEET PLOTS
+# Needs matplotlib. The pwm and edges benches run at every corner and the
+# offset bench on 20 seeds, all with the core extracted.
+PLOTS := build/plots
+
+plots: rtl layout layout-plot
+	signoff sim $(CONFIG) pwm edges -j $(JOBS) --out $(PLOTS)/corners
+	signoff sim $(CONFIG) offset --corner tt --samples 20 -j $(JOBS) --out $(PLOTS)/seeds
+	cd tools && $(PYTHON) plot_duty.py ../$(PLOTS)/corners/spec/pwm ../doc/duty_error.png
+	cd tools && $(PYTHON) plot_datasheet.py calibration ../$(PLOTS)/corners/spec/pwm ../doc/calibration_code.png
+	cd tools && $(PYTHON) plot_datasheet.py edges ../$(PLOTS)/corners/spec/edges ../doc/driver_edges.png
+	cd tools && $(PYTHON) plot_datasheet.py offset ../$(PLOTS)/seeds/spec/offset ../doc/offset_seeds.png
 
 # LAYOUT
 # The GDS stays in build/ and is never committed. The PNG is committed.

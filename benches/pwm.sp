@@ -9,12 +9,14 @@ scaduty whole circuit, calibration and duty sweep
 * reset. A step later in the period can pass the ramp twice.
 .param sweep='clock_start+234*period+0.1n'
 .param stop='sweep+5*dwell+2*period'
+.param rvbot=20
 .csparam stop_time={stop}
+.csparam sweep_start={sweep}
 
 * SUPPLY AND REFERENCES
 vsup vdd 0 pwl(0 0 20n {vdd})
 vvbot vbot_source 0 pwl(0 0 20n 0.1)
-rvbot vbot_source vbot 20
+rvbot vbot_source vbot {rvbot}
 
 * CLOCK AND RESET
 vclk clk_source 0 pulse(0 {vdd} {clock_start} 50p 50p {period/2-50p} {period})
@@ -60,9 +62,14 @@ set num_threads=1
 * Loosened to ngspice's default tolerance, which halves the run with the
 * extracted core and moves the duty by less than 0.1%.
 option reltol=1e-3
-save v(clk) v(rst_n) v(env) v(pwm) v(vdd) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsup)
+save v(clk) v(rst_n) v(env) v(pwm) v(vdd) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsup) i(vvbot)
 
 tran 100p $&stop_time
+
+* CURRENT INTO VBOT
+meas tran vbot_sink avg i(vvbot) from=$&sweep_start to=$&stop_time
+let vbot_sink_ua = vbot_sink * 1e6
+echo "vbot_sink_ua = $&vbot_sink_ua"
 
 set wr_singlescale
 set wr_vecnames

@@ -13,8 +13,8 @@ class MeasureError(Exception):
 
 # READING
 
-def read_wrdata(path, required):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path):
+    """Header names and data rows of an ngspice wrdata file written with wr_vecnames."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -22,11 +22,8 @@ def read_wrdata(path, required):
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
 
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: no header line starting with 'time'")
     if len(rows) < 10:
         raise MeasureError(f"{path}: only {len(rows)} data rows")
-
     try:
         data = np.array(rows, dtype=float)
     except ValueError as error:
@@ -35,6 +32,22 @@ def read_wrdata(path, required):
         raise MeasureError(f"{path}: rows do not match the {len(header)} header names")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: data holds nan or inf")
+    return header, data
+
+
+def named_columns(path, header, data, required):
+    columns = {name: data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in required if name not in columns]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
+    return columns
+
+
+def read_wrdata(path, required):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    header, data = read_table(path)
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: no header line starting with 'time'")
 
     step = np.diff(data[:, 0])
     if np.any(step < 0):
@@ -42,12 +55,7 @@ def read_wrdata(path, required):
 
     # ngspice writes a breakpoint twice, at the same time
     data = data[np.concatenate(([True], step > 0))]
-
-    columns = {name: data[:, index] for index, name in enumerate(header)}
-    missing = [name for name in required if name not in columns]
-    if missing:
-        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
-    return columns
+    return named_columns(path, header, data, required)
 
 
 # CROSSINGS

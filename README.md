@@ -121,8 +121,8 @@ figure. The constant duty term misses the plan's 2.5% at ss_cold, from the
 ramp's 4.3 to 7.3 mV start step with the comparator connected (plan: 1.5 mV).
 Neither moves the duty much: the blanking delay makes the rise delay track the
 fall delay and calibration removes most of the constant term, so the duty error
-is at most 1.74% with the core extracted (2.03% on the schematic). The real-number model, the logic bench and the logic's flow are
-not built yet. signoff/pending lists every open item with its reason.
+is at most 1.74% with the core extracted (2.03% on the schematic).
+signoff/pending lists every open item with its reason.
 
 ## Layout
 
@@ -138,6 +138,50 @@ are drawn as rows. It is 74.5 by 68 um (5066 um²). `signoff run signoff/core.to
 extracted core's crossing delay is within 8 ps of the schematic's at every
 corner (doc/notes/layout-wire-loads.md). `make layout-plot` remakes the PNG
 (layout/plot.py).
+
+## Model
+
+model/scaduty_model.sv is a real-number model of the analog blocks that reads
+like the duty equation, with its parameters measured on the blocks at the
+corner being judged (doc/model.md). The model bench calibrates it with the
+logic in Icarus and runs the whole circuit on transistors at the same code and
+five inputs, with the core extracted (`signoff sim signoff/scaduty.toml model`,
+2026-12-20).
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| model code | | 27 | 49 | 46 | 8 |
+| model against transistors, worst of five inputs | at most 1% | 0.39% | 0.13% | 0.31% | 0.19% |
+| duty error with the code held at -40 and 105 C (model_drift) | at most 4% | 1.53% | 2.05% | 1.80% | 0.95% |
+| tracking error, 10 MHz multitone (stretch) | at most -35 dB | -30.2 dB | -27.3 dB | -24.8 dB | -31.8 dB |
+
+The model finds the same codes as the pwm bench on the extracted core. On 20
+mismatch seeds at tt (model_cal) each seed's comparator, bias, DAC and
+StrongARM offsets come from seeded transistor runs of the blocks, and the
+model calibrates within 1.502 us. The tracking error is held against the
+envelope's swing about its mean and misses the stretch row, because the
+constant term left after calibration, b (1 - D / 0.8), is largest at 15%.
+`make drift` on transistors (doc/longer_runs.md) gave 2.31% for the held code,
+against 2.05% from the model.
+
+## Logic
+
+rtl/scaduty_cal.sv is the calibration logic. Its testbench (tb/, `make -s -C
+tb`) runs it in Icarus around the real-number model for every target code from
+0 to 63, and four times with a reset in the middle of a search. It checks the
+final code, done after exactly 211 cycles, the precharge and the six strobes,
+and that the code stays frozen after done. A second testbench counts the clock
+cycles with an unknown output from the first edge after reset. Both print 0
+(`signoff sim signoff/scaduty.toml logic`, 2026-12-20).
+
+flow/ takes the logic through the PDK's stock OpenROAD flow at 7.143 ns with
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5% derate
+(`make -s -C flow`, about 2 minutes). It gives 89 cells with 21 flip-flops, no
+routing violation, 0.459 ns of setup slack (slow corner) and 0.131 ns of hold
+slack (fast corner) on the routed layout with OpenRCX parasitics (`signoff sim
+signoff/scaduty.toml flow`, 2026-12-20). OpenRCX has one rule set for this
+PDK, so both corners use the nominal extraction. The flow's own `make lvs`
+does not run as installed and is not used.
 
 ## Longer runs
 
@@ -215,6 +259,8 @@ lines say that it is a deliberate test bug.
 | --- | --- | --- |
 | blank_delay_wide | the blanking delay's starved nMOS drawn 26 um instead of 2.6 um | skew row on the edges bench (scaduty.toml) |
 | pair_unit_swapped | one unit of the input pair's array moved from the ramp side to the env side (88 against 104 um) | LVS (core.toml) |
+| dac_bit4_double | bit 4 of the trim DAC drawn with the eight units of bit 5 | model_drift row, through the DAC weights that the model measures (scaduty.toml) |
+| sar_wrong_decision | the search keeps a bit on a low average instead of a high one | logic_bench row (scaduty.toml) |
 
 ## Repository
 
@@ -223,6 +269,9 @@ lines say that it is a deliberate test bug.
 | spice/ | one subcircuit a block, hand-written |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | layout/ | the klayout.db script that draws the core, and its plot |
+| model/ | the real-number SystemVerilog model of the analog blocks |
+| tb/ | the logic's self-checking testbench around the model, and its reset test |
+| flow/ | the calibration logic through the PDK's stock OpenROAD flow |
 | benches/ | ngspice decks |
 | tools/ | measurement of duty, delays and edges, and the tables of the longer runs |
 | tests/ | tests of the measurement, and the planted faults in tests/faults/ |

@@ -13,6 +13,7 @@ target with its own configuration in sweeps/, which CI never reads.
 | `make startup` | sweeps/startup.toml | pwm | 3 | 15 min on 1 core |
 | `make crossed` | sweeps/crossed.toml | bias_loop, edges, offset, detector | 32 | 19 min on 1 core |
 | `make detector` | sweeps/detector.toml | detector, detector_offset | 28 | 12 min on 2 cores |
+| `make vbot` | sweeps/vbot.toml | pwm, core extracted | 8 | 29 min on 4 cores |
 
 Every target reads the block netlists from `SPICE` (default spice/), writes
 under `RUNS` (default build/runs) and runs `JOBS` simulations side by side
@@ -228,3 +229,30 @@ The ripple is still above the 1 mV target at tt (1.16 mV) and ff_cold
 (1.96 mV), and at five of the eight crossings, so that item stays open. The
 mismatch item holds on these runs: no corner or seed decides wrongly, and the
 smallest margin on the seeds is 9.76 mV, five times the offset sigma.
+
+## Source impedance of vbot
+
+The pwm testbench feeds vbot through 20 ohm. `make vbot RUNS=build/final
+JOBS=4` (2026-12-20) runs it at the four locked corners with 100 and 200 ohm
+instead, with the core extracted and the whole-circuit decks at a relative
+tolerance of 1e-3. vbot_sink_ua is the mean current into vbot over the duty
+sweep.
+
+| run | duty_error_pct | bad_pulses | cal_code | vbot_sink_ua |
+| --- | --- | --- | --- | --- |
+| tt, 100 ohm | 0.96 | 0 | 23 | 35.55 |
+| ss_hot, 100 ohm | 2.14 | 0 | 43 | 37.42 |
+| ss_cold, 100 ohm | 2.58 | 0 | 40 | 37.51 |
+| ff_cold, 100 ohm | 0.74 | 0 | 5 | 33.45 |
+| tt, 200 ohm | 2.96 | 0 | 15 | 34.21 |
+| ss_hot, 200 ohm | 4.10 missed | 0 | 34 | 36.21 |
+| ss_cold, 200 ohm | 4.66 missed | 0 | 31 | 36.19 |
+| ff_cold, 200 ohm | 2.51 | 0 | 0 at the end | 32.78 |
+
+With 20 ohm the worst duty error is 1.74% (ss_cold). vbot rises by the sink
+current times the source resistance, 3.5 mV at 100 ohm. That raises the bias
+current (vbot over the bias resistor), which lowers the codes, and it lifts the
+ramp's bottom against the envelope, which calibration removes only at 80%. With 100 ohm every corner
+holds (worst 2.58% at ss_cold), and with 200 ohm the slow corners miss 4% and
+ff_cold ends at code 0. The source impedance of vbot must therefore stay at or
+below 100 ohm.

@@ -23,3 +23,11 @@ schematic) and the extracted run took 105 s instead of 198 s. On the schematic
 every pwm edge moved by at most 12 ps, both edges nearly alike, and the duty
 of every period by 0.07 to 0.11% (the last 20 periods compared). That is
 within the 0.1% resolution of the duty figures, far below the 4% limit.
+
+## Time limit
+
+A run of the whole check on a clean clone (2026-12-20), with other simulations
+sharing the machine's eight cores, still stopped the pwm bench at tt and
+ff_cold at 20 minutes, while ss_hot and ss_cold finished after 19. Alone on the
+machine the four corners took 11 to 13 minutes side by side. The pwm and
+supply_step benches now have 30 minutes, the most a run may take.
