@@ -2,7 +2,7 @@ CONFIG := signoff/scaduty.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all rtl pwm test check detector plots clean
+.PHONY: all rtl pwm test check detector plots datasheet-table clean
 
 all: rtl
 
@@ -87,6 +87,11 @@ plots: rtl layout layout-plot
 	cd tools && $(PYTHON) plot_datasheet.py calibration ../$(PLOTS)/corners/spec/pwm ../doc/calibration_code.png
 	cd tools && $(PYTHON) plot_datasheet.py edges ../$(PLOTS)/corners/spec/edges ../doc/driver_edges.png
 	cd tools && $(PYTHON) plot_datasheet.py offset ../$(PLOTS)/seeds/spec/offset ../doc/offset_seeds.png
+
+# DATASHEET TABLE
+# From the values of the last `make check`.
+datasheet-table:
+	cd tools && $(PYTHON) datasheet_table.py ../build/signoff/scaduty/spec/values.csv --into ../doc/datasheet.md
 
 # LAYOUT
 # The GDS stays in build/ and is never committed. The PNG is committed.

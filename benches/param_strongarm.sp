@@ -38,6 +38,9 @@ xload highbuf high vdd vss sg13g2_buf_1
 
 .control
 set num_threads=1
+* A 1 Tohm shunt on every node, since two mismatch seeds stopped on a
+* too-small time step without it. It moves the offset by 0.1 uV.
+option rshunt=1e12
 save v(vdd) v(strobe) v(high) v(xdet.filt2) v(xdet.ref2)
 tran 5n $&stop_time
 set wr_singlescale

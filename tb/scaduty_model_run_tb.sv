@@ -54,6 +54,12 @@ module scaduty_model_run_tb;
     $fclose(fd);
   endtask
 
+  // CALIBRATION TIME
+  realtime release_time, done_time;
+
+  always @(posedge rst_n) release_time = $realtime;
+  always @(posedge done) done_time = $realtime;
+
   // RUN
   initial begin
     string envelope_path, duty_path;
@@ -87,6 +93,7 @@ module scaduty_model_run_tb;
       end
       if (done !== 1'b1) $fatal(1, "no done within %0d cycles", CAL_LIMIT);
       $display("calibrated code %0d after %0d cycles", cal_trim, cycles);
+      $display("cal_time_us = %.6f", (done_time - release_time) * 1e-3);
     end else begin
       repeat (4) @(posedge clk);
       $display("held code %0d", held_code);

@@ -5,16 +5,6 @@ import model_bench
 import model_params
 from measure import MeasureError
 
-MODEL_OUTPUT = """cal_code = 28
-cal_time_us = 1.501240
-level 0.260 V: duty 0.801544
-level 0.130 V: duty 0.139312
-level 0.160 V: duty 0.292135
-level 0.200 V: duty 0.495899
-level 0.240 V: duty 0.699662
-level 0.270 V: duty 0.852485
-"""
-
 HEADER = """* tt sample 3
 .lib /pdk/cornerMOSlv.lib mos_tt_mismatch
 .lib /pdk/cornerRES.lib res_typ_mismatch
@@ -22,28 +12,6 @@ HEADER = """* tt sample 3
 .temp 27
 .param vdd=1.2
 """
-
-
-# MODEL OUTPUT
-
-def test_model_output_known_answer():
-    code, cal_time, duties = model_bench.parse_model_output(MODEL_OUTPUT)
-    assert code == 28
-    assert cal_time == pytest.approx(1.50124)
-    assert duties[0.15] == pytest.approx(0.139312)
-    assert duties[0.85] == pytest.approx(0.852485)
-    assert duties[0.8] == pytest.approx(0.801544)
-
-
-def test_model_output_missing_level_fails():
-    garbled = MODEL_OUTPUT.replace("level 0.200 V: duty 0.495899", "level 0.200 V: duty nan?")
-    with pytest.raises(MeasureError):
-        model_bench.parse_model_output(garbled)
-
-
-def test_model_output_without_code_fails():
-    with pytest.raises(MeasureError):
-        model_bench.parse_model_output(MODEL_OUTPUT.replace("cal_code = 28\n", ""))
 
 
 # DUTY GAP

@@ -3,8 +3,9 @@ import math
 import pytest
 
 import model_drift
+import model_run
 import model_track
-from model_drift import LEVELS, PERIODS_EACH, ModelRunError
+from model_run import LEVELS, PERIODS_EACH, ModelRunError
 
 
 def level_rows(duties):
@@ -19,12 +20,12 @@ def level_rows(duties):
 
 def test_level_means_leave_out_the_settling_periods():
     duties = [0.14, 0.31, 0.50, 0.70, 0.80, 0.85]
-    means = model_drift.level_means(level_rows(duties))
+    means = model_run.level_means(level_rows(duties))
     assert [means[level] for level in LEVELS] == pytest.approx(duties)
 
 
 def test_worst_error_is_the_largest_level_error():
-    means = model_drift.level_means(level_rows([0.14, 0.31, 0.50, 0.70, 0.80, 0.875]))
+    means = model_run.level_means(level_rows([0.14, 0.31, 0.50, 0.70, 0.80, 0.875]))
     level, error = model_drift.worst_error(means)
     assert level == 0.27
     assert error == pytest.approx(0.025)
@@ -48,16 +49,16 @@ def test_wrong_envelope_in_a_level_fails():
     rows = level_rows([0.15, 0.30, 0.50, 0.70, 0.80, 0.85])
     rows[30] = (0.21, 0.5)
     with pytest.raises(ModelRunError):
-        model_drift.level_means(rows)
+        model_run.level_means(rows)
 
 
 def test_short_run_fails():
     with pytest.raises(ModelRunError):
-        model_drift.level_means(level_rows([0.15, 0.30, 0.50, 0.70, 0.80, 0.85])[:-1])
+        model_run.level_means(level_rows([0.15, 0.30, 0.50, 0.70, 0.80, 0.85])[:-1])
 
 
 def test_duty_file_is_read():
-    rows = model_drift.read_duties("0.130000 0.14980000\n0.270000 0.85100000\n", 2)
+    rows = model_run.read_duties("0.130000 0.14980000\n0.270000 0.85100000\n", 2)
     assert rows == [(0.13, 0.1498), (0.27, 0.851)]
 
 
@@ -69,15 +70,24 @@ def test_duty_file_is_read():
 ])
 def test_garbled_duty_file_fails(text):
     with pytest.raises(ModelRunError):
-        model_drift.read_duties(text, 2)
+        model_run.read_duties(text, 2)
+
+
+def test_calibration_time_is_read():
+    assert model_run.read_cal_time("calibrated code 28 after 211 cycles\ncal_time_us = 1.501234\n") == \
+        pytest.approx(1.501234)
+    with pytest.raises(ModelRunError):
+        model_run.read_cal_time("cal_time_us = soon\n")
+    with pytest.raises(ModelRunError):
+        model_run.read_cal_time("calibrated code 28 after 211 cycles\n")
 
 
 def test_calibrated_code_is_read():
-    assert model_drift.read_code("calibrated code 28 after 211 cycles\n") == (28, 211)
+    assert model_run.read_code("calibrated code 28 after 211 cycles\n") == (28, 211)
     with pytest.raises(ModelRunError):
-        model_drift.read_code("calibrated code x after 211 cycles\n")
+        model_run.read_code("calibrated code x after 211 cycles\n")
     with pytest.raises(ModelRunError):
-        model_drift.read_code("no done within 300 cycles\n")
+        model_run.read_code("no done within 300 cycles\n")
 
 
 # TRACKING
@@ -86,7 +96,7 @@ def test_multitone_spans_15_to_85_percent_for_2_us():
     envelope = model_track.multitone()
     assert min(envelope) == pytest.approx(0.13)
     assert max(envelope) == pytest.approx(0.27)
-    assert len(envelope) * model_drift.PERIOD >= 2e-6
+    assert len(envelope) * model_run.PERIOD >= 2e-6
 
 
 def test_track_error_of_a_known_offset():

@@ -2,7 +2,6 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 
@@ -11,49 +10,22 @@ import numpy as np
 from held_code_post import BLANK, RAMP, TRIM, held_code, held_sweep
 from measure import MeasureError, read_wrdata
 from model_params import assemble, measure, plusargs, run_deck
+from model_run import ModelRunError, compile_bench, ideal_duty, level_envelope, level_means
+from model_run import run_model as run_icarus
 
-SOURCES = ["model/scaduty_model_tb.sv", "model/scaduty_model.sv", "rtl/scaduty_cal.sv"]
 HELD_CODE_DECK = "benches/held_code.sp"
 LEVELS = [0.15, 0.30, 0.50, 0.70, 0.85]   # ideal duties compared
 
 
 # MODEL
 
-def compile_model(folder):
-    binary = os.path.join(folder, "scaduty_model_tb")
-    result = subprocess.run(["iverilog", "-g2012", "-o", binary] + SOURCES, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasureError(f"iverilog failed: {result.stderr.strip()}")
-    return binary
-
-
-def parse_model_output(text):
-    """Code, calibration time (us) and {ideal duty: mean duty} from the model testbench's output."""
-    codes = re.findall(r"^cal_code = (\d+)$", text, re.M)
-    times = re.findall(r"^cal_time_us = ([-+0-9.eE]+)$", text, re.M)
-    if len(codes) != 1 or len(times) != 1:
-        raise MeasureError("the model testbench printed no single cal_code and cal_time_us")
-    duties = {}
-    for env, duty in re.findall(r"^level ([0-9.]+) V: duty ([-+0-9.eE]+)$", text, re.M):
-        ideal = round((float(env) - 0.1) / 0.2, 3)
-        if ideal in duties:
-            raise MeasureError(f"the model testbench printed the level {env} V twice")
-        duties[ideal] = float(duty)
-    missing = [level for level in LEVELS + [0.80] if level not in duties]
-    if missing:
-        raise MeasureError(f"the model testbench printed no duty at {missing}")
-    return int(codes[0]), float(times[0]), duties
-
-
 def run_model(params, folder):
     """Calibrate the model with the SAR logic and sweep the levels: (code, time in us, {ideal: duty})."""
-    binary = compile_model(folder)
-    result = subprocess.run(["vvp", "-n", binary] + plusargs(params), capture_output=True, text=True)
-    with open(os.path.join(folder, "model.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise MeasureError(f"the model testbench failed (exit {result.returncode}), see {folder}/model.log")
-    return parse_model_output(result.stdout)
+    work = os.path.join(folder, "model_runs")
+    binary = compile_bench(work)
+    (code, _, cal_time), rows = run_icarus(binary, plusargs(params), work, "levels", level_envelope())
+    duties = {round(ideal_duty(env), 3): duty for env, duty in level_means(rows).items()}
+    return code, cal_time, duties
 
 
 # TRANSISTORS
@@ -118,7 +90,7 @@ def main():
         modelled = time.monotonic()
         transistor = transistor_duties(code, folder)
         gap = duty_gap(transistor, model)
-    except (MeasureError, OSError) as error:
+    except (MeasureError, ModelRunError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
     done = time.monotonic()

@@ -8,6 +8,7 @@ import sys
 from measure import MeasureError
 from model_bench import level_duty, run_model
 from model_params import measure
+from model_run import ModelRunError
 
 
 def mismatch_header(path):
@@ -29,7 +30,7 @@ def main():
         start = time.monotonic()
         params = measure(folder=os.path.join(folder, "params"))
         code, cal_time, duties = run_model(params, folder)
-    except (MeasureError, OSError) as error:
+    except (MeasureError, ModelRunError, OSError) as error:
         print(f"model_cal: {error}", file=sys.stderr)
         return 1
 

@@ -5,7 +5,7 @@ import sys
 
 import model_params
 from measure import MeasureError
-from model_drift import PERIOD, ModelRunError, compile_bench, ideal_duty, model_run_folder, run_model
+from model_run import PERIOD, ModelRunError, compile_bench, ideal_duty, model_run_folder, run_model
 
 # MULTITONE ENVELOPE
 # Five tones up to 10 MHz with fixed phases, scaled so that the samples span
@@ -56,7 +56,7 @@ def main():
         work = model_run_folder()
         binary = compile_bench(work)
         params = model_params.measure(folder=os.path.join(work, "params"))
-        (code, cycles), rows = run_model(binary, model_params.plusargs(params), work, "track", multitone())
+        (code, cycles, _), rows = run_model(binary, model_params.plusargs(params), work, "track", multitone())
         track_db, swing_db = track_errors(rows)
         index, env, worst = worst_period(rows)
     except (ModelRunError, MeasureError, OSError) as failure:

@@ -18,6 +18,9 @@ signoff/: scaduty.toml (every row of the specification, with the core drawn
 and extracted inside the whole circuit) and core.toml (the drawn core alone,
 with DRC, LVS and its crossing-delay row).
 
+The datasheet (doc/datasheet.md) gives the pins, operating conditions,
+electrical characteristics, curves and integration notes.
+
 ## Block diagram
 
 ```
@@ -145,8 +148,8 @@ model/scaduty_model.sv is a real-number model of the analog blocks that reads
 like the duty equation, with its parameters measured on the blocks at the
 corner being judged (doc/model.md). The model bench calibrates it with the
 logic in Icarus and runs the whole circuit on transistors at the same code and
-five inputs, with the core extracted (`signoff sim signoff/scaduty.toml model`,
-2026-12-20).
+five inputs, with the core extracted. The table comes from the sign-off run
+of `make check` on a clean clone (2026-12-20).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -156,9 +159,13 @@ five inputs, with the core extracted (`signoff sim signoff/scaduty.toml model`,
 | tracking error, 10 MHz multitone (stretch) | at most -35 dB | -30.2 dB | -27.3 dB | -24.8 dB | -31.8 dB |
 
 The model finds the same codes as the pwm bench on the extracted core. On 20
-mismatch seeds at tt (model_cal) each seed's comparator, bias, DAC and
-StrongARM offsets come from seeded transistor runs of the blocks, and the
-model calibrates within 1.502 us. The tracking error is held against the
+mismatch seeds at tt (model_cal, `signoff sim signoff/scaduty.toml model_cal
+--corner tt --samples 20`, 2026-12-20) each seed's comparator, bias, DAC and
+StrongARM offsets come from seeded transistor runs of the blocks. The model
+then calibrates in 1.503 us on every seed (limit 1.6 us) to codes 24 to 31
+(limit 1 to 62), with its duty at 80% within 79.88 to 80.88%. The comparator
+offset on these seeds, read as a DC trip point, spreads by 1.31 mV sigma, and
+the StrongARM's by 2.66 mV. The tracking error is held against the
 envelope's swing about its mean and misses the stretch row, because the
 constant term left after calibration, b (1 - D / 0.8), is largest at 15%.
 `make drift` on transistors (doc/longer_runs.md) gave 2.31% for the held code,
@@ -213,12 +220,16 @@ prints the pending list. `make test` runs the Python tests alone.
 | --- | --- |
 | `make layout` | draws the core into build/gds/core.gds |
 | `make layout-plot` | remakes doc/core_layout.png |
-| `make plots` | remakes doc/duty_error.png (needs matplotlib) |
+| `make plots` | remakes the datasheet's plots from the pwm, edges and offset benches (needs matplotlib) |
 | `make drift` | calibrates at one end of the temperature range and runs with the code held at the other |
 | `make seeds` | pwm bench on ten mismatch seeds at ss_hot and at ff_cold |
 | `make startup` | pwm bench with a late clock and with an early reset release |
 | `make crossed` | block benches at eight crossed corners |
 | `make detector` | detector bench at every corner and on seeds, and the StrongARM offset |
+| `make vbot` | pwm bench at the four corners with vbot through 100 and 200 ohm, core extracted |
+| `make datasheet-table` | remakes the datasheet's table from the last `make check` |
+| `make -s -C tb` | logic testbench and reset test |
+| `make -s -C flow` | the logic through the stock OpenROAD flow |
 
 The longer runs read the block netlists from `SPICE` (default spice/), write
 under `RUNS` (default build/runs) and run `JOBS` simulations side by side
@@ -233,9 +244,15 @@ under `RUNS` (default build/runs) and run `JOBS` simulations side by side
 | offset | core alone, slow triangle in both directions | offset_mv, hysteresis_mv |
 | bias_loop | bias with the loop broken for AC, and a complete bias for start-up | phase_margin_deg, unity_gain_mhz, startup_ns |
 | supply_step | whole circuit, vdd stepped to 1.08 and 1.32 V after calibration, env at 50% | duty_shift_pct |
-| held_code | whole circuit with a fixed code on the trim pins (make drift only) | duty_error_pct and the mean duty at each level |
+| held_code | whole circuit with a fixed code on the trim pins (make drift, and the model bench) | duty_error_pct and the mean duty at each level |
 | detector | detector behind core, duty steps of about 10%, the 81% step set on the average | residual_pct, decision_errors, ripple_mv |
 | detector_offset | StrongARM latch alone, slow ramp on 20 seeds | offset_mv, hysteresis_mv |
+| model | command: block parameters (benches/param_*.sp), the model calibrated in Icarus, held_code at the model's code | duty_gap_pct, model_code |
+| model_cal | command: block parameters on the sample's mismatch seed, the model calibrated | cal_time_us, cal_code, duty_80_pct, offsets |
+| model_drift | command: the model calibrated at the corner, then run with parameters taken at -40 and 105 C | drift_error_pct |
+| model_track | command: the model on a 10 MHz multitone envelope | track_error_db |
+| logic | command: tb/ in Icarus | failures, reset_unknowns |
+| flow | command: flow/ through OpenROAD | route_violations, setup_slack_ns, hold_slack_ns |
 
 Every source has a real impedance and real edges (clk through 50 ohm with 50 ps
 edges, env through 100 ohm, vbot through 20 ohm), the supply ramps from 0 V at
@@ -273,7 +290,7 @@ lines say that it is a deliberate test bug.
 | tb/ | the logic's self-checking testbench around the model, and its reset test |
 | flow/ | the calibration logic through the PDK's stock OpenROAD flow |
 | benches/ | ngspice decks |
-| tools/ | measurement of duty, delays and edges, and the tables of the longer runs |
+| tools/ | measurement of duty, delays and edges, the model's parameter and comparison runs, and the tables and plots |
 | tests/ | tests of the measurement, and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations and the pending list |
 | sweeps/ | configurations of the longer runs, which CI never reads |

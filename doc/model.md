@@ -120,10 +120,16 @@ supply and passives can be taken at another temperature.
 | model | parameters at the corner, the model calibrated with the SAR logic, then held_code on transistors at the model's code and the model at the same five levels | model_code, model_cal_time_us, duty_gap_pct and the ten mean duties |
 | model_cal | parameters on the mismatch seed of the sample, then the model calibrated | cal_time_us, cal_code, comparator_offset_mv and the model's duty at 80% |
 
-model/scaduty_model_tb.sv is the testbench of both. It releases rst_n at
-100 ns with the clock from 30 ns, as the pwm bench does, prints the code and
-the time from release to done, and then holds each level for ten periods and
-prints the mean duty of the last eight.
+Every model bench (model, model_cal, model_drift, model_track) runs
+tb/scaduty_model_run_tb.sv through tools/model_run.py. It releases rst_n half
+a period after the third clock edge, calibrates at 0.26 V or holds a given
+code, prints the code and the time from release to done, and then plays an
+envelope of one value a period. The model and model_cal benches hold each of
+the six levels for twelve periods and average the last ten.
+
+The results below were taken with an earlier testbench that released rst_n
+at 100 ns and averaged eight periods a level. The final runs of these benches
+are in the results table of the README.
 
 ## Results
 
