@@ -123,7 +123,10 @@ same day, after a fix to the StrongARM parameter deck
 `make plots` remakes the first four from the pwm and edges benches at the
 four corners and the offset bench on 20 seeds, all with the core extracted
 (tools/plot_duty.py and tools/plot_datasheet.py). `make layout-plot` remakes
-the layout (layout/plot.py).
+the layout (layout/plot.py). The committed plots come from runs of 2026-12-20
+on the design as committed: `signoff sim signoff/scaduty.toml pwm` and
+`edges` at the four corners, and `offset --corner tt --samples 20`, with the
+whole-circuit decks at their present tolerance.
 
 ## Integration
 
