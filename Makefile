@@ -22,8 +22,22 @@ pwm: rtl layout
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, and each log is
+# printed as its run ends. Each takes half as many jobs again as there are
+# cores, because signoff shares its jobs among the planted faults, and on eight
+# cores twelve let each fault's four corners start together. Every bench runs
+# one simulation at a time, so the pwm runs still finish well inside their
+# 30 minutes.
+CHECK_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 check: rtl layout test
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p build/logs
+	status=0; runs=; \
+	for config in $(CONFIGS); do \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  signoff run -j $(CHECK_JOBS) $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; \
+	done; \
+	for run in $$runs; do wait $${run%%:*} || status=1; cat $${run#*:}; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # LONGER RUNS
@@ -62,7 +76,7 @@ crossed:
 	  punit_ua nunit_ua || status=1; \
 	$(PYTHON) tools/figures.py $(RUNS)/crossed edges delay_max_ps delay_skew_ps edge_max_ps start_step_mv \
 	  constant_term_pct cut_pulses trim_code || status=1; \
-	$(PYTHON) tools/figures.py $(RUNS)/crossed offset offset_mv hysteresis_mv || status=1; \
+	$(PYTHON) tools/figures.py $(RUNS)/crossed offset offset_mv trip_spread_mv || status=1; \
 	$(PYTHON) tools/figures.py $(RUNS)/crossed detector decision_errors residual_pct ripple_mv margin_mv \
 	  decide_ns || status=1; \
 	exit $$status

@@ -5,16 +5,22 @@ comparator and driver edges behind the real pulse and ramp blocks
 .include spice/core.spice
 
 .param period=7.142857n
-.param first=25n
-* The 15% segment runs from power-up, and edge 18 is the first after 150 ns.
-* Edges 25 and 32 start the 50 and 85% segments, each seven periods long.
-.param step1='first+25*period+0.1n'
-.param step2='first+32*period+0.1n'
+.param first=2n
+* The 15% segment runs from the operating point, and its first six periods
+* settle. Edges 11 and 18 start the 50 and 85% segments, each seven periods
+* long.
+.param step1='first+11*period+0.1n'
+.param step2='first+18*period+0.1n'
+.csparam slope_from={first+8*period+2.06n}
+.csparam slope_to={first+8*period+5.06n}
+.csparam trial_time={first+8*period+5.5n}
+.csparam stop_time={first+25*period+2.4n}
 
 * SUPPLY AND REFERENCES
-vsup vdd 0 pwl(0 0 20n {vdd})
+* The supply is on from the operating point, so the bias needs no start-up.
+vsup vdd 0 {vdd}
 vgnd vss 0 0
-vvbot vbot_source 0 pwl(0 0 20n 0.1)
+vvbot vbot_source 0 0.1
 rvbot vbot_source vbot 20
 
 * CLOCK
@@ -51,9 +57,9 @@ cgate pwm vss 0.5p
 set num_threads=1
 
 * SLOPE AT MID-SCALE
-tran 50p 140n
-meas tran ramp_early find v(ramp) at=134.2n
-meas tran ramp_late find v(ramp) at=137.2n
+tran 50p $&trial_time
+meas tran ramp_early find v(ramp) at=$&slope_from
+meas tran ramp_late find v(ramp) at=$&slope_to
 let slope = (ramp_late - ramp_early)/3n
 let code = floor(128*(0.2/7.142857e-9/slope - 0.75) + 0.5)
 let code = (code gt 0)*code
@@ -80,7 +86,7 @@ alterparam b0 = $&bit0
 reset
 
 * MAIN RUN
-tran 10p 306n
+tran 10p $&stop_time
 
 set wr_singlescale
 set wr_vecnames

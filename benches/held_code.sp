@@ -3,7 +3,8 @@ scaduty whole circuit with the trim code held, duty sweep
 
 .param period=7.142857n
 .param code=32
-.param warm='30n+31*period+0.1n'
+.param first=2n
+.param warm='first+14*period+0.1n'
 .param dwell='10*period'
 .param stop='warm+5*dwell+20n'
 
@@ -17,17 +18,18 @@ scaduty whole circuit with the trim code held, duty sweep
 .csparam stop_time={stop}
 
 * SUPPLY AND REFERENCES
-vsup vdd 0 pwl(0 0 20n {vdd})
-vvbot vbot_source 0 pwl(0 0 20n 0.1)
+* The supply is on from the operating point, so the bias needs no start-up.
+vsup vdd 0 {vdd}
+vvbot vbot_source 0 0.1
 rvbot vbot_source vbot 20
 
 * CLOCK
-vclk clk_source 0 pulse(0 {vdd} 30n 50p 50p {period/2-50p} {period})
+vclk clk_source 0 pulse(0 {vdd} {first} 50p 50p {period/2-50p} {period})
 rclk clk_source clk 50
 
 * ENVELOPE: 80% while the bias settles, then 15 30 50 70 85%
 * Each step lands 0.1 ns after a rising clock edge, inside the reset.
-venv env_source 0 pwl(0 0 20n 0.26
+venv env_source 0 pwl(0 0.26
 + {warm+0*dwell} 0.26 {warm+0*dwell+50p} 0.13
 + {warm+1*dwell} 0.13 {warm+1*dwell+50p} 0.16
 + {warm+2*dwell} 0.16 {warm+2*dwell+50p} 0.20
@@ -40,16 +42,15 @@ xdut vdd 0 clk env vbot trim5 trim4 trim3 trim2 trim1 trim0 hold strobe pwm high
 cgate pwm 0 0.5p
 
 * HELD CODE, PRECHARGE AND STROBE
-* The levels follow the supply ramp, as the logic's outputs would. The
-* precharge lets go after the warm-up, so the detector loads pwm as it does
-* once calibration is done.
-vtrim5 trim5_l 0 pwl(0 0 20n {bit5*vdd})
-vtrim4 trim4_l 0 pwl(0 0 20n {bit4*vdd})
-vtrim3 trim3_l 0 pwl(0 0 20n {bit3*vdd})
-vtrim2 trim2_l 0 pwl(0 0 20n {bit2*vdd})
-vtrim1 trim1_l 0 pwl(0 0 20n {bit1*vdd})
-vtrim0 trim0_l 0 pwl(0 0 20n {bit0*vdd})
-vhold hold_l 0 pwl(0 0 20n {vdd} 150n {vdd} 150.08n 0)
+* The precharge lets go three periods in, so the detector loads pwm as it
+* does once calibration is done.
+vtrim5 trim5_l 0 {bit5*vdd}
+vtrim4 trim4_l 0 {bit4*vdd}
+vtrim3 trim3_l 0 {bit3*vdd}
+vtrim2 trim2_l 0 {bit2*vdd}
+vtrim1 trim1_l 0 {bit1*vdd}
+vtrim0 trim0_l 0 {bit0*vdd}
+vhold hold_l 0 pwl(0 {vdd} {first+3*period} {vdd} {first+3*period+80p} 0)
 vstrobe strobe_l 0 0
 
 * logic levels reach the analog pins through the kit's buffers

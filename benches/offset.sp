@@ -1,20 +1,27 @@
-comparator offset and hysteresis on a slow triangle
+comparator offset on a slow triangle
 .include spice/bias.spice
 .include spice/core.spice
 
+.param settle=30n
+.param sweep=200n
+.csparam sweep_start={settle}
+.csparam sweep_turn={settle+sweep}
+.csparam sweep_end={settle+2*sweep}
+
 * SUPPLY AND REFERENCES
-vsup vdd 0 pwl(0 0 20n {vdd})
+* The supply is on from the operating point, so the bias needs no start-up.
+vsup vdd 0 {vdd}
 vgnd vss 0 0
-vvbot vbot_source 0 pwl(0 0 20n 0.1)
+vvbot vbot_source 0 0.1
 rvbot vbot_source vbot 20
 
 * INPUTS
 * env sits at 0.2 V. The ramp pin rises from 0.18 to 0.22 V and falls back,
-* 40 mV in 1.6 us each way. The comparator's own delay then shifts each trip
-* point by about 0.1 mV in opposite directions, which cancels in the offset.
+* 40 mV in 200 ns each way. The comparator's own delay then shifts each trip
+* point by about 0.4 mV in opposite directions, which cancels in the offset.
 venv env_source 0 0.2
 renv env_source env 100
-vtri tri_source 0 pwl(0 0.18 400n 0.18 2000n 0.22 3600n 0.18)
+vtri tri_source 0 pwl(0 0.18 {settle} 0.18 {settle+sweep} 0.22 {settle+2*sweep} 0.18)
 rtri tri_source ramp 100
 
 * DEVICE UNDER TEST
@@ -26,7 +33,7 @@ cgate pwm vss 0.5p
 
 .control
 set num_threads=1
-tran 0.2n 3600n
+tran 0.2n $&sweep_end
 
 let half = v(vdd)[length(v(vdd))-1]/2
 
@@ -35,8 +42,8 @@ let half = v(vdd)[length(v(vdd))-1]/2
 * down. Each trip is read as the pin difference at the crossing.
 let t_up = -1
 let t_down = -1
-meas tran t_up when v(pwm)=$&half fall=1 from=400n to=2000n
-meas tran t_down when v(pwm)=$&half rise=1 from=2000n to=3600n
+meas tran t_up when v(pwm)=$&half fall=1 from=$&sweep_start to=$&sweep_turn
+meas tran t_down when v(pwm)=$&half rise=1 from=$&sweep_turn to=$&sweep_end
 let valid = (t_up gt 0) & (t_down gt 0)
 if valid gt 0.5
   meas tran up_ramp find v(ramp) at=$&t_up
@@ -44,9 +51,11 @@ if valid gt 0.5
   meas tran down_ramp find v(ramp) at=$&t_down
   meas tran down_env find v(env) at=$&t_down
   let offset_mv = 1000*((up_ramp - up_env) + (down_ramp - down_env))/2
-  let hysteresis_mv = 1000*((up_ramp - up_env) - (down_ramp - down_env))
+* The spread of the two trips holds the comparator's delay on both sweeps,
+* about 0.7 mV at this rate, as well as any hysteresis.
+  let trip_spread_mv = 1000*((up_ramp - up_env) - (down_ramp - down_env))
   echo "offset_mv = $&offset_mv"
-  echo "hysteresis_mv = $&hysteresis_mv"
+  echo "trip_spread_mv = $&trip_spread_mv"
 else
   echo "a trip point was not found"
 end

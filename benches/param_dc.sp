@@ -48,7 +48,7 @@ set wr_vecnames
 option numdgt=12
 
 * DAC CURRENTS
-dc vsweep 0 6 0.05
+dc vsweep 0 6 0.25
 wrdata param_dc_dac.dat v(sweep) i(vramp)
 
 * COMPARATOR TRIP POINT
@@ -57,8 +57,8 @@ wrdata param_dc_dac.dat v(sweep) i(vramp)
 dc vinput 0.185 0.215 0.1m
 let half = supply/2
 meas dc coarse when v(pwm)=$&half fall=1
-let fine_from = coarse - 0.2m
-let fine_to = coarse + 0.2m
+let fine_from = coarse - 0.1m
+let fine_to = coarse + 0.1m
 dc vinput $&fine_from $&fine_to 2u
 wrdata param_dc_trip.dat v(input) v(env) v(pwm) v(vdd)
 .endc

@@ -3,7 +3,7 @@ StrongARM offset on a slow sweep of the averaged drive, strobed every four perio
 
 .param period=7.142857n
 .param interval='4*period'
-.param first='32*period'
+.param first='4*period'
 .param sweep='30*interval'
 .csparam stop_time={first+2*sweep+period}
 
@@ -25,8 +25,9 @@ rlevel level pwm 50
 cgate pwm vss 0.5p
 
 * HOLD AND STROBE THROUGH KIT BUFFERS
-* The precharge ends after 8 periods. Each strobe stays high for one period.
-vhold holdsrc 0 pwl(0 {vdd} {8*period} {vdd} {8*period+50p} 0)
+* The precharge stays off, so the filter starts from the operating point at
+* the level. Each strobe stays high for one period.
+vhold holdsrc 0 0
 rhold holdsrc holdin 50
 xbhold hold holdin vdd vss sg13g2_buf_2
 vstrobe strobesrc 0 pulse(0 {vdd} {first} 50p 50p {period-50p} {interval} 60)

@@ -163,3 +163,69 @@ and the drift run after the first circuits.
      - The drift runs on transistors as a make target at the ss supply, and
        becomes a row of the model in CI once the model exists.
      - ``make drift`` (doc/longer_runs.md); model drift row with the model
+
+Fourth round
+------------
+
+The fourth round took the time of the whole check with the core extracted and
+the model in place, which was 58 to 59 minutes on an 8-core machine against the
+30 minutes that CI aims at. Cases 11 and 12 came with the changes to the
+benches, and cases 13 to 15 from a review of those changes made with only the
+requirements and the changes at hand, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The supply-step bench calibrated the whole circuit with the logic
+       before its steps, 1.7 us of whole-circuit time and 13 to 15 minutes a
+       corner with the extracted core. signoff starts it after the model
+       benches, so it set the end of the check.
+     - eats CI time
+     - The supply steps run on transistors with the code that the model's
+       calibration finds at the corner, as the model bench's held-code run
+       does, from the operating point. The pwm bench keeps the calibration
+       on transistors at every corner. At tt the duty shift was 0.650% the
+       old way and 0.661% the new way on the extracted core.
+     - supply_step bench at every corner; doc/notes/bench-run-time.md
+   * - 12
+     - The block benches started from a supply ramp and waited out the bias
+       start-up at their finest time step (150 ns of 306 on the edges bench,
+       400 ns of 3.6 us on the offset bench).
+     - eats CI time
+     - The edges, offset and held-code decks and the StrongARM parameter deck
+       start from the operating point. The pwm bench keeps the supply ramp and
+       shows the start-up.
+     - edges figures equal to 0.01 ps at every corner; offsets within 0.02 mV
+       on three seeds; StrongARM offsets within 0.2 uV on 20 seeds
+   * - 13
+     - Both configurations side by side at 1.5 times the cores each, with the
+       model benches running three decks on one job, can put more than 24
+       simulations on 8 cores, and the pwm runs, which need 11 to 13 minutes
+       of their own, come near their 30-minute limit.
+     - can fail CI
+     - The parameter decks run one after another, so every bench is one
+       simulation at a time, and the core's configuration has only its four
+       edges runs.
+     - whole check on a clean clone (ci_time)
+   * - 14
+     - At 0.2 mV/ns the offset bench's up trip minus down trip holds about
+       0.7 mV of comparator delay, so a figure called hysteresis no longer
+       measures hysteresis.
+     - misleads
+     - The figure is printed as trip_spread_mv.
+     - offset bench
+   * - 15
+     - The supply-step bench printed the model's code as cal_code, the pwm
+       bench's name for the transistor calibration's.
+     - misleads
+     - It prints model_code, and the datasheet says that the code comes from
+       the model's calibration.
+     - supply_step bench; doc/datasheet.md
+

@@ -35,7 +35,7 @@ def write_sample(folder, seed, text):
 
 def test_offsets_come_in_seed_order(tmp_path):
     for seed, value in [(10, -1.5), (2, 0.25), (1, 1.0)]:
-        write_sample(tmp_path, seed, f"offset_mv = {value}\nhysteresis_mv = 0.1\n")
+        write_sample(tmp_path, seed, f"offset_mv = {value}\ntrip_spread_mv = 0.7\n")
     assert plot_datasheet.offset_values(tmp_path).tolist() == [1.0, 0.25, -1.5]
 
 

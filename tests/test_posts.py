@@ -15,36 +15,52 @@ def with_supply_steps(duties, supplies):
     wave["v(vdd)"] = vdd
     wave["v(pwm)"] = wave["v(pwm)"] * vdd / VDD
     wave["v(clk)"] = wave["v(clk)"] * vdd / VDD
-    wave["v(rst_n)"] = np.where(time > 0.2 * PERIOD, vdd, 0.0)
-    wave["v(done)"] = np.where((time > 0.5 * PERIOD) | (time < 0.1 * PERIOD), vdd, 0.0)
-    wave["v(env)"] = np.where(time < 1 * PERIOD, 0.26, 0.20)
+    wave["v(env)"] = np.full_like(time, 0.20)
     return wave
 
 
 def test_duty_shift_of_known_segments():
     wave = with_supply_steps([0.50, 0.52, 0.47], [1.2, 1.08, 1.32])
-    segments = supply_step_post.segment_duties(wave)
+    segments = supply_step_post.segment_duties(wave, start=0)
     assert [round(s, 2) for s, _ in segments] == [1.2, 1.08, 1.32]
     assert [d for _, d in segments] == pytest.approx([0.50, 0.52, 0.47], abs=3e-4)
+    assert supply_step_post.duty_shift(segments) == pytest.approx(0.03, abs=3e-4)
+
+
+def test_duty_shift_takes_the_larger_move_in_either_order():
+    for duties, shift in (([0.50, 0.49, 0.53], 0.03), ([0.50, 0.53, 0.49], 0.03), ([0.50, 0.52, 0.47], 0.03)):
+        segments = [(1.2, duties[0]), (1.08, duties[1]), (1.32, duties[2])]
+        assert supply_step_post.duty_shift(segments) == pytest.approx(shift)
 
 
 def test_only_the_half_envelope_counts():
     wave = with_supply_steps([0.50, 0.52], [1.2, 1.08])
     time = wave["time"]
-    calibration = time < 5 * PERIOD
-    wave["v(env)"][calibration] = 0.26
-    wave["v(pwm)"][calibration] = sum(trapezoid(time, k * PERIOD + 0.9e-9, k * PERIOD + 0.9e-9 + 0.8 * PERIOD)
-                                      for k in range(5))[calibration]
-    segments = supply_step_post.segment_duties(wave)
+    early = time < 5 * PERIOD
+    wave["v(env)"][early] = 0.26
+    wave["v(pwm)"][early] = sum(trapezoid(time, k * PERIOD + 0.9e-9, k * PERIOD + 0.9e-9 + 0.8 * PERIOD)
+                                for k in range(5))[early]
+    segments = supply_step_post.segment_duties(wave, start=0)
     assert [round(s, 2) for s, _ in segments] == [1.2, 1.08]
     assert segments[0][1] == pytest.approx(0.50, abs=3e-4)
 
 
-def test_no_done_fails():
-    wave = with_supply_steps([0.5, 0.5], [1.2, 1.08])
-    wave["v(done)"] = np.where(wave["time"] < 0.1 * PERIOD, VDD, 0.0)
+def test_warm_up_periods_are_left_out():
+    wave = with_supply_steps([0.40, 0.50, 0.52], [1.2, 1.2, 1.08])
+    segments = supply_step_post.segment_duties(wave, start=14 * PERIOD)
+    assert segments[0][1] == pytest.approx(0.50, abs=3e-4)
+
+
+def test_one_segment_fails():
+    wave = with_supply_steps([0.5, 0.5], [1.2, 1.2])
     with pytest.raises(MeasureError):
-        supply_step_post.segment_duties(wave)
+        supply_step_post.segment_duties(wave, start=0)
+
+
+def test_start_after_the_run_fails():
+    wave = with_supply_steps([0.5, 0.5], [1.2, 1.08])
+    with pytest.raises(MeasureError):
+        supply_step_post.segment_duties(wave, start=1.0)
 
 
 # EDGES
@@ -126,11 +142,3 @@ def test_summary_picks_the_worst_in_both_orders():
         assert worst["constant_term_pct"] == pytest.approx(-2.1)
         assert worst["slope_mv_ns"] == pytest.approx(29)
         assert worst["cut_pulses"] == 1
-
-
-def test_second_reset_release_fails():
-    wave = with_supply_steps([0.5, 0.5], [1.2, 1.08])
-    time = wave["time"]
-    wave["v(rst_n)"] = np.where((time > 0.2 * PERIOD) & ((time < 3 * PERIOD) | (time > 4 * PERIOD)), VDD, 0.0)
-    with pytest.raises(MeasureError):
-        supply_step_post.segment_duties(wave)

@@ -7,7 +7,7 @@ import numpy as np
 from measure import (MeasureError, clock_periods, crossings, edge_time, first_after, level_crossings,
                      mean_over, read_wrdata, stable_runs, start_step)
 
-POWER_UP = 100e-9     # s, before the first period judged
+WARM_UP = 30e-9       # s from the operating point, before the first period judged
 SETTLE = 2            # periods skipped after each envelope step
 FIT_FROM = 0.5e-9     # s after the end of rst
 FIT_TO = 3.0e-9
@@ -68,7 +68,7 @@ def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "edges.dat")
     try:
         wave = read_wrdata(path, ["v(clk)", "v(rst)", "v(blank)", "v(ramp)", "v(vbot)", "v(env)", "v(pwm)", "v(vdd)"])
-        periods = [p for p in clock_periods(wave["time"], wave["v(clk)"], wave["v(vdd)"]) if p[0] >= POWER_UP]
+        periods = [p for p in clock_periods(wave["time"], wave["v(clk)"], wave["v(vdd)"]) if p[0] >= WARM_UP]
         envs = [mean_over(wave["time"], wave["v(env)"], *p) for p in periods]
         judged = [index for first, last in stable_runs(envs, 1e-3) for index in range(first + SETTLE, last)]
         if len(judged) < 9:

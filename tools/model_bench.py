@@ -30,23 +30,28 @@ def run_model(params, folder):
 
 # TRANSISTORS
 
-def held_code_deck(code):
-    with open(HELD_CODE_DECK) as handle:
+def deck_with_code(path, code):
+    """The text of the deck at path with its '.param code=N' line set to code."""
+    with open(path) as handle:
         text = handle.read()
     if len(re.findall(r"^\.param code=\d+$", text, re.M)) != 1:
-        raise MeasureError(f"{HELD_CODE_DECK} has no single '.param code=N' line")
+        raise MeasureError(f"{path} has no single '.param code=N' line")
     return re.sub(r"^\.param code=\d+$", f".param code={code}", text, flags=re.M)
+
+
+def run_with_code(path, name, code, folder):
+    """Run the deck at path with the code held, as name in folder, under signoff's header and netlist."""
+    deck = os.path.join(folder, f"{name}_deck.sp")
+    with open(deck, "w") as handle:
+        handle.write(deck_with_code(path, code))
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    run_deck(name, assemble(deck, header, os.environ["SIGNOFF_NETLIST"]), folder)
 
 
 def transistor_duties(code, folder):
     """Mean duty at each level of the whole circuit on transistors with the code held: {ideal: duty}."""
-    deck = os.path.join(folder, "held_code_deck.sp")
-    with open(deck, "w") as handle:
-        handle.write(held_code_deck(code))
-    with open(os.environ["SIGNOFF_HEADER"]) as handle:
-        header = handle.read()
-    text = assemble(deck, header, os.environ["SIGNOFF_NETLIST"])
-    run_deck("held_code", text, folder)
+    run_with_code(HELD_CODE_DECK, "held_code", code, folder)
 
     wave = read_wrdata(os.path.join(folder, "held_code.dat"),
                        ["v(clk)", "v(env)", "v(env_source)", "v(pwm)", "v(vdd)", BLANK, RAMP] + TRIM)

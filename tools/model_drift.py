@@ -38,10 +38,14 @@ def main():
         (code, cycles, _), _ = run_model(binary, model_params.plusargs(params[corner_temp]), work, "calibration")
 
         # code held at both ends of the range, same process, supply and passives
+        # The StrongARM decides nothing while the code is held, so those sets take its
+        # offset from the calibration and skip its deck.
+        latch = params[corner_temp]["strongarm_offset"]
         means, errors = {}, {}
         for temp in TEMPS:
             if temp not in params:
-                params[temp] = model_params.measure(temp=temp, folder=os.path.join(work, f"params_{temp:g}"))
+                params[temp] = model_params.measure(temp=temp, latch=latch,
+                                                    folder=os.path.join(work, f"params_{temp:g}"))
             _, rows = run_model(binary, model_params.plusargs(params[temp]), work, f"held_{temp:g}",
                                 level_envelope(), code)
             means[temp] = level_means(rows)

@@ -335,8 +335,9 @@ def combine(chain, base, weights, trip, latch):
     return {name: float(params[name]) for name in NAMES}
 
 
-def parameters_from(folder):
-    """Model parameters from the data that the three decks wrote in folder."""
+def parameters_from(folder, latch=None):
+    """Model parameters from the data that the decks wrote in folder, with latch as the StrongARM
+    offset where given in place of the StrongARM deck's."""
     chain = chain_figures(read_wrdata(os.path.join(folder, "param_chain.dat"), [
         "v(clk)", "v(xdut.rst)", "v(xdut.blank)", "v(xdut.ramp)", "v(vbot)", "v(env)", "v(pwm)", "v(vdd)",
         "v(hold)", "v(xdut.xdetector.filt1)", "v(xdut.xdetector.filt2)", "v(xdut.xdetector.vref)"]
@@ -344,8 +345,9 @@ def parameters_from(folder):
     base, weights = dac_currents(read_sweep(os.path.join(folder, "param_dc_dac.dat"), ["v(sweep)", "i(vramp)"]))
     trip = trip_offset(read_sweep(os.path.join(folder, "param_dc_trip.dat"),
                                   ["v(input)", "v(env)", "v(pwm)", "v(vdd)"]))
-    latch = strongarm_offset(read_wrdata(os.path.join(folder, "param_strongarm.dat"),
-                                         ["v(vdd)", "v(strobe)", "v(high)", "v(xdet.filt2)", "v(xdet.ref2)"]))
+    if latch is None:
+        latch = strongarm_offset(read_wrdata(os.path.join(folder, "param_strongarm.dat"),
+                                             ["v(vdd)", "v(strobe)", "v(high)", "v(xdet.filt2)", "v(xdet.ref2)"]))
     return combine(chain, base, weights, trip, latch), chain, base, weights
 
 
@@ -356,13 +358,14 @@ def plusargs(params):
     return [f"+{name}={params[name]:.9g}" for name in NAMES]
 
 
-def measure(temp=None, seed=None, folder=None, jobs=3):
+def measure(temp=None, seed=None, folder=None, jobs=1, latch=None):
     """Run the parameter decks at the corner of the environment and return the model's parameters.
 
     temp (C) replaces the corner's temperature and seed its mismatch seed (mismatch headers only). The
-    decks run side by side, at most jobs at a time, in folder (default $SIGNOFF_DIR/params, or
-    params_<temp>C with a temperature). The parameters are also written there as plusargs
-    (model.plusargs) with the figures behind them (params.txt).
+    decks run at most jobs at a time, one by default so that a bench takes one of signoff's jobs, in
+    folder (default $SIGNOFF_DIR/params, or params_<temp>C with a temperature). A given latch (V)
+    stands for the StrongARM offset, and the StrongARM deck is then not run. The parameters are also
+    written there as plusargs (model.plusargs) with the figures behind them (params.txt).
     """
     try:
         header_path = os.environ["SIGNOFF_HEADER"]
@@ -378,15 +381,16 @@ def measure(temp=None, seed=None, folder=None, jobs=3):
     texts = {
         "chain": assemble(DECKS["chain"], corner_header(header, temp, seed), netlist),
         "dc": assemble(DECKS["dc"], corner_header(header, temp, seed), netlist),
-        "strongarm": assemble(DECKS["strongarm"],
-                              corner_header(header, temp, seed, STRONGARM_SEED_SHIFT), netlist),
     }
+    if latch is None:
+        texts["strongarm"] = assemble(DECKS["strongarm"],
+                                      corner_header(header, temp, seed, STRONGARM_SEED_SHIFT), netlist)
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, 3))) as pool:
         runs = [pool.submit(run_deck, name, text, folder) for name, text in texts.items()]
         for run in runs:
             run.result()
 
-    params, chain, base, weights = parameters_from(folder)
+    params, chain, base, weights = parameters_from(folder, latch)
 
     with open(os.path.join(folder, "model.plusargs"), "w") as handle:
         handle.write("\n".join(plusargs(params)) + "\n")

@@ -241,9 +241,9 @@ under `RUNS` (default build/runs) and run `JOBS` simulations side by side
 | --- | --- | --- |
 | pwm | whole circuit with the logic in d_cosim; calibration at 80%, then 15, 30, 50, 70 and 85% for ten periods each | duty_error_pct, bad_pulses, cal_time_us, cal_code, power_mw |
 | edges | bias, pulse, ramp and core into 0.5 pF; code set for 28 mV/ns by a first run at mid-scale; env at 15, 50 and 85% | delay_max_ps, delay_skew_ps, edge_max_ps, start_step_mv, constant_term_pct, cut_pulses |
-| offset | core alone, slow triangle in both directions | offset_mv, hysteresis_mv |
+| offset | core alone, a 40 mV triangle in both directions, 200 ns each way | offset_mv, trip_spread_mv (the two trips apart, mostly the comparator delay) |
 | bias_loop | bias with the loop broken for AC, and a complete bias for start-up | phase_margin_deg, unity_gain_mhz, startup_ns |
-| supply_step | whole circuit, vdd stepped to 1.08 and 1.32 V after calibration, env at 50% | duty_shift_pct |
+| supply_step | command: block parameters, the model calibrated in Icarus, then the whole circuit on transistors with that code held, vdd stepped to 1.08 and 1.32 V, env at 50% | duty_shift_pct, model_code |
 | held_code | whole circuit with a fixed code on the trim pins (make drift, and the model bench) | duty_error_pct and the mean duty at each level |
 | detector | detector behind core, duty steps of about 10%, the 81% step set on the average | residual_pct, decision_errors, ripple_mv |
 | detector_offset | StrongARM latch alone, slow ramp on 20 seeds | offset_mv, hysteresis_mv |
@@ -255,8 +255,11 @@ under `RUNS` (default build/runs) and run `JOBS` simulations side by side
 | flow | command: flow/ through OpenROAD | route_violations, setup_slack_ns, hold_slack_ns |
 
 Every source has a real impedance and real edges (clk through 50 ohm with 50 ps
-edges, env through 100 ohm, vbot through 20 ohm), the supply ramps from 0 V at
-the start of every run, and pwm drives 0.5 pF and the detector. The logic's
+edges, env through 100 ohm, vbot through 20 ohm), and pwm drives 0.5 pF and
+the detector. The supply ramps from 0 V at the start of the pwm, bias_loop and
+detector runs, which show the start-up. The edges, offset, held-code,
+supply-step and parameter decks start from the operating point with the supply
+on and leave their first periods out. The logic's
 outputs reach the analog pins through the kit's sg13g2_buf_1 cells. The envelope
 steps inside the ramp's reset.
 

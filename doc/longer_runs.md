@@ -40,7 +40,11 @@ the bias settles and then steps through 15, 30, 50, 70 and 85% for ten periods
 each, about 1.5 minutes a run. tools/held_code_post.py measures the duty per
 period at 50% of vdd against (Venv - 0.1 V) / 0.2 V as the pwm testbench does,
 over the last five 80% periods and the sweep. Both ends are at the ss process
-and 1.08 V (the ss_cold and ss_hot corners).
+and 1.08 V (the ss_cold and ss_hot corners). The table was recorded when the
+held_code deck still ramped the supply from 0 V and held 80% for about 250 ns.
+The deck now starts from the operating point and holds 80% for 14 periods
+(doc/notes/bench-run-time.md), which moved the duties at tt by at most 0.03%,
+and `make drift` was not run again.
 
 | calibrated at | code | run at | duty error | 15% | 30% | 50% | 70% | 80% | 85% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -165,7 +169,10 @@ Pulse, ramp and core (edges): crossing delay at most 600 ps, skew at most
 The trim code is the edges testbench's own, set for 28 mV/ns.
 
 Core alone (offset): no row at a single corner. The trip points were found at
-every crossing.
+every crossing. This table was taken when the triangle ran 1.6 us each way and
+the deck called the spread of its two trips hysteresis_mv. The deck now runs
+200 ns each way and prints that spread as trip_spread_mv, about 0.7 mV, most
+of which is the comparator's delay.
 
 | crossing | offset_mv | hysteresis_mv |
 | --- | --- | --- |

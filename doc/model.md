@@ -94,12 +94,13 @@ All times are at 50% of vdd.
   while one source walks the code through 0, 1, 3, 7, 15, 31 and 63, which
   gives the current at code 0 and the weight of each bit. The slopes are the
   chain's S scaled by these currents. The comparator's ramp pin is then swept
-  past env at 0.2 V, first in 0.1 mV steps and then in 2 uV steps around the
-  trip, and Vos is env minus the pin where pwm falls through half the supply
+  past env at 0.2 V, first in 0.1 mV steps and then in 2 uV steps over
+  0.1 mV either side of the trip, and Vos is env minus the pin where pwm falls through half the supply
   (the offset bench's figure with its sign turned).
-- strongarm (benches/param_strongarm.sp): the detector alone, with a level in
-  place of pwm that rises 15 mV past 0.8 vdd and returns, strobed every four
-  periods. The offset is the mean of the latch inputs at the two flips.
+- strongarm (benches/param_strongarm.sp): the detector alone from its
+  operating point, with a level in place of pwm that rises 15 mV past 0.8 vdd
+  and returns, strobed every four periods. The offset is the mean of the latch
+  inputs at the two flips.
 
 On a mismatch seed the chain and dc decks have the blocks first, in the order
 of the analog top, so the bias, ramp and core draw the same values in both
@@ -107,11 +108,15 @@ of the analog top, so the bias, ramp and core draw the same values in both
 plus 1000, because with the same seed its devices would take the draws of the
 bias and pulse.
 
-A parameter set takes three ngspice runs side by side. `measure(temp=None,
+A parameter set takes three ngspice runs, one after another under signoff so
+that a bench takes one of its jobs. `measure(temp=None,
 seed=None)` in tools/model_params.py returns the parameters as a dict and
 writes them as plusargs (model.plusargs) in its folder. `temp` replaces the
 corner's temperature in the header (its `.temp` line), so the same process,
-supply and passives can be taken at another temperature.
+supply and passives can be taken at another temperature. A given `latch`
+stands for the StrongARM offset, and the StrongARM deck is then left out.
+model_drift does this for its two held-temperature sets, because the latch
+decides nothing while the code is held.
 
 ## Benches
 
@@ -119,6 +124,7 @@ supply and passives can be taken at another temperature.
 | --- | --- | --- |
 | model | parameters at the corner, the model calibrated with the SAR logic, then held_code on transistors at the model's code and the model at the same five levels | model_code, model_cal_time_us, duty_gap_pct and the ten mean duties |
 | model_cal | parameters on the mismatch seed of the sample, then the model calibrated | cal_time_us, cal_code, comparator_offset_mv and the model's duty at 80% |
+| supply_step | parameters at the corner, the model calibrated, then benches/supply_step.sp on transistors with the model's code held and vdd stepped to 1.08 and 1.32 V | duty_shift_pct, model_code |
 
 Every model bench (model, model_cal, model_drift, model_track) runs
 tb/scaduty_model_run_tb.sv through tools/model_run.py. It releases rst_n half
@@ -171,7 +177,8 @@ model_cal, `signoff sim signoff/scaduty.toml model_cal --corner tt --samples
 
 ## Run time
 
-On the shared 8-core machine, with other jobs running:
+On the shared 8-core machine, with other jobs running, before the cuts of
+doc/notes/bench-run-time.md (the held-code run now takes about half as long):
 
 | run | wall | CPU |
 | --- | --- | --- |

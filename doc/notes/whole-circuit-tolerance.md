@@ -31,3 +31,5 @@ sharing the machine's eight cores, still stopped the pwm bench at tt and
 ff_cold at 20 minutes, while ss_hot and ss_cold finished after 19. Alone on the
 machine the four corners took 11 to 13 minutes side by side. The pwm and
 supply_step benches now have 30 minutes, the most a run may take.
+The supply-step bench later became a held-code run from the operating point
+(doc/notes/bench-run-time.md), about 4 minutes a corner, and has 20.
