@@ -18,6 +18,11 @@ DECKS = {
 }
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+# The command benches' decks run at a lower priority than the plain decks that
+# signoff starts beside them, so that the pwm runs, the longest of the check,
+# keep their cores and the whole check ends sooner.
+NICE = 10
+
 # The StrongARM deck holds the detector alone, so on the same seed its devices
 # would take the draws that bias and pulse take in the other decks. It runs on
 # a seed moved by this much to keep the two independent.
@@ -99,7 +104,7 @@ def run_deck(name, text, folder):
         handle.write(text)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
+                                stderr=subprocess.STDOUT, preexec_fn=lambda: os.nice(NICE))
     with open(log, errors="replace") as handle:
         output = handle.read()
     if result.returncode != 0:

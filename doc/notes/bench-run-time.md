@@ -64,6 +64,11 @@ from this machine with other runs going.
 - The two configurations run side by side, each with half as many jobs again
   as there are cores, so that each planted fault's four corners start
   together.
+- The command benches' simulations run at nice 10. In the first whole check
+  with the cuts above (32.7 minutes), the pwm runs shared the cores with up to
+  16 other simulations, took 23 to 27 minutes and ended the rows three minutes
+  after everything else, and the planted faults' edges runs took 5 minutes
+  beside the model_drift reruns.
 
 A step of 200 ps instead of 100 ps on the pwm bench saved 11% and moved the
 duty at 50% by 0.5%, and a 20 ps step instead of 10 ps on the edges bench moved
