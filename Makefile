@@ -27,15 +27,18 @@ test:
 # cores, because signoff shares its jobs among the planted faults, and on eight
 # cores twelve let each fault's four corners start together. Every bench runs
 # one simulation at a time, so the pwm runs still finish well inside their
-# 30 minutes.
+# 30 minutes. The core's configuration, which ends long before the product's,
+# runs at a lower priority, so that its edges runs do not slow the pwm runs.
 CHECK_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+CHECK_MAIN := signoff/scaduty.toml
 
 check: rtl layout test
 	mkdir -p build/logs
 	status=0; runs=; \
 	for config in $(CONFIGS); do \
 	  log=build/logs/$$(basename $$config .toml).log; \
-	  signoff run -j $(CHECK_JOBS) $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; \
+	  priority=5; [ $$config = $(CHECK_MAIN) ] && priority=0; \
+	  nice -n $$priority signoff run -j $(CHECK_JOBS) $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; \
 	done; \
 	for run in $$runs; do wait $${run%%:*} || status=1; cat $${run#*:}; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -68,7 +68,10 @@ from this machine with other runs going.
   with the cuts above (32.7 minutes), the pwm runs shared the cores with up to
   16 other simulations, took 23 to 27 minutes and ended the rows three minutes
   after everything else, and the planted faults' edges runs took 5 minutes
-  beside the model_drift reruns.
+  beside the model_drift reruns. With nice 10 the check took 30.1 minutes: the
+  pwm runs took 19 to 21 minutes, the rows ended after 24.6 and the faults 5.
+- The core's configuration runs at nice 5. Its four edges runs shared the
+  first ten minutes with the pwm and edges runs of the product's.
 
 A step of 200 ps instead of 100 ps on the pwm bench saved 11% and moved the
 duty at 50% by 0.5%, and a 20 ps step instead of 10 ps on the edges bench moved
