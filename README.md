@@ -72,7 +72,10 @@ detector are simulated from their schematics in both. The sign-off run judges
 the extracted figures. Every figure comes from `signoff sim
 signoff/scaduty.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` of 2026-12-20 on
 the design as committed with this table, with `--schematic` for the first
-figure of each cell. The offset bench runs at tt only.
+figure of each cell. The offset bench runs at tt only. The offset and
+supply-step rows were taken again after those benches changed
+(doc/notes/bench-run-time.md), the extracted figures from the sign-off run of
+`make check` on a clean clone.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -89,7 +92,7 @@ figure of each cell. The offset bench runs at tt only.
 | bias loop phase margin | at least 45 deg | 73 deg | 67 deg | 79 deg | 79 deg | bias_loop (no core) |
 | bias loop phase margin, ff 1.08 V 105 C (project's row) | at least 45 deg | | | | 62 deg | bias_loop (no core) |
 | comparator offset sigma, 20 seeds | at most 2 mV | 1.19 / 1.01 mV | | | | offset, `--samples 20` |
-| duty shift for a supply step to 1.08 or 1.32 V (stretch) | at most 3% | 0.75 / 0.65% | 0.65 / 0.32% | 1.40 / 0.93% | 1.09 / 0.82% | supply_step |
+| duty shift for a supply step to 1.08 or 1.32 V (stretch) | at most 3% | 0.72 / 0.66% | 0.68 / 0.33% | 1.42 / 0.97% | 1.07 / 0.82% | supply_step, code from the model's calibration |
 
 The skew reads 105 ps at ss_cold on the schematic and 71 ps on the extracted
 core, where the row is judged. The detector has no row of its own. `make
@@ -154,8 +157,8 @@ of `make check` on a clean clone (2026-12-20).
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
 | model code | | 27 | 49 | 46 | 8 |
-| model against transistors, worst of five inputs | at most 1% | 0.39% | 0.13% | 0.31% | 0.19% |
-| duty error with the code held at -40 and 105 C (model_drift) | at most 4% | 1.53% | 2.05% | 1.80% | 0.95% |
+| model against transistors, worst of five inputs | at most 1% | 0.36% | 0.17% | 0.29% | 0.19% |
+| duty error with the code held at -40 and 105 C (model_drift) | at most 4% | 1.52% | 2.06% | 1.80% | 0.95% |
 | tracking error, 10 MHz multitone (stretch) | at most -35 dB | -30.2 dB | -27.3 dB | -24.8 dB | -31.8 dB |
 
 The model finds the same codes as the pwm bench on the extracted core. On 20
@@ -213,8 +216,10 @@ make check    # tests: builds from source, Python tests, signoff run, pending li
 `make pwm` compiles the calibration logic for ngspice's d_cosim, draws the core,
 runs the pwm bench at the typical corner with the core extracted and prints the
 calibration time, code, power and the mean duty at each level. `make check` is
-what CI runs: it runs `signoff run` on every configuration in signoff/ and
-prints the pending list. `make test` runs the Python tests alone.
+what CI runs: it runs `signoff run` on every configuration in signoff/, side by
+side with their logs in build/logs/, and prints the pending list. On a clean
+clone of this machine (8 cores) it took 29.9 minutes (2026-12-20). `make test`
+runs the Python tests alone.
 
 | target | what it does |
 | --- | --- |
