@@ -31,8 +31,10 @@ the edges bench at every corner. This was listed as ci_time until the cuts below
 ## Cutting the whole check
 
 The benches below were changed to bring the whole check toward 30 minutes, and
-each was run against its old version before the change was kept. Times are
-from this machine with other runs going.
+each was run against its old version before the change was kept. Every run
+here is of 2026-12-20 with the core extracted, on this machine with other runs
+going. The old figures are those of the sign-off run of 346ba22 on a clean
+clone. The runs by hand took that run's decks and changed only the lines named.
 
 - The edges, offset and held-code decks and the StrongARM parameter deck now
   start from the operating point with the supply on, as the chain deck already
@@ -41,18 +43,22 @@ from this machine with other runs going.
   instead of 440 s. Its figures at the four corners equal the old ones within
   0.01 ps (`signoff sim signoff/scaduty.toml edges`).
 - The offset triangle runs 200 ns each way instead of 1.6 us, about 18 s a
-  seed instead of 100 s. On seeds 1, 7 and 15 the offset moved by -0.008 to
-  -0.015 mV, the same on each seed, so the sigma is unchanged.
+  seed instead of 100 s. On seeds 1, 7 and 15 (ngspice by hand on those
+  seeds' decks) the offset moved by -0.008 to -0.015 mV, the same on each
+  seed, so the sigma is unchanged. The sign-off run after the change gave
+  1.007 mV.
 - The held-code run of the model bench settles for 14 periods from the
   operating point instead of 31 from power-up, 147 s instead of 330 s at tt,
-  and its duties moved by at most 0.03%.
+  and its duties moved by at most 0.03% (`signoff sim signoff/scaduty.toml
+  model --corner tt`).
 - The StrongARM deck starts its strobes after four periods with the precharge
   off. Its offset on all 20 seeds of model_cal equals the old one within
-  0.2 uV. A strobe every three periods instead of four was tried and moved the
+  0.2 uV (ngspice by hand on those seeds' decks). A strobe every three periods instead of four was tried and moved the
   offset by up to 0.5 mV, so the interval stays.
 - model_drift leaves the StrongARM deck out of its two held-temperature
   parameter sets, since the latch decides nothing while the code is held. Its
-  figures at tt are unchanged.
+  figures at tt are unchanged (`signoff sim signoff/scaduty.toml model_drift
+  --corner tt`).
 - The three decks of a parameter set now run one after another. Side by side,
   each model bench ran three simulations on one of signoff's jobs, and with
   the configurations side by side the pwm runs could have come near their
@@ -60,7 +66,8 @@ from this machine with other runs going.
 - The supply-step bench takes its code from the model's calibration at the
   corner and runs its steps on transistors with the code held (fourth round of
   the design review, doc/design_review.rst). It takes about 4 minutes a corner
-  instead of 13 to 15.
+  instead of 13 to 15. At tt its shift is 0.661% against 0.650% the old way
+  (`signoff sim signoff/scaduty.toml supply_step --corner tt`).
 - The two configurations run side by side, each with half as many jobs again
   as there are cores, so that each planted fault's four corners start
   together.
@@ -81,6 +88,7 @@ supply_step, model_track and model_drift runs, which signoff starts last, ended
 the rows. That leaves no margin on this machine. The last check before the cuts
 took 59 minutes here and 51 minutes in the project's CI.
 
-A step of 200 ps instead of 100 ps on the pwm bench saved 11% and moved the
-duty at 50% by 0.5%, and a 20 ps step instead of 10 ps on the edges bench moved
-the edge time by 1.6 ps. Neither was kept.
+A step of 200 ps instead of 100 ps on the pwm bench at tt saved 11% and moved
+the duty at 50% by 0.5%. A 20 ps step instead of 10 ps on the edges bench at tt
+moved the edge time by 1.6 ps. Both were run by hand with ngspice, and neither
+was kept.
