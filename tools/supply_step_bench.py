@@ -29,8 +29,9 @@ def main():
         run_with_code(SUPPLY_STEP_DECK, "supply_step", code, folder)
         wave = read_wrdata(os.path.join(folder, "supply_step.dat"),
                            ["v(clk)", "v(env)", "v(pwm)", "v(vdd)"] + TRIM)
-        if held_code(wave) != code:
-            raise MeasureError(f"the supply-step run ended at code {held_code(wave)}, not {code}")
+        held = held_code(wave)
+        if held != code:
+            raise MeasureError(f"the supply-step run ended at code {held}, not {code}")
         segments = segment_duties(wave)
     except (MeasureError, ModelRunError, OSError) as error:
         print(f"supply_step_bench: {error}", file=sys.stderr)
