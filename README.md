@@ -218,7 +218,8 @@ runs the pwm bench at the typical corner with the core extracted and prints the
 calibration time, code, power and the mean duty at each level. `make check` is
 what CI runs: it runs `signoff run` on every configuration in signoff/, side by
 side with their logs in build/logs/, and prints the pending list. On a clean
-clone of this machine (8 cores) it took 29.9 minutes (2026-12-20). `make test`
+clone of this machine (8 cores) it took 29.9 and 30.4 minutes in two runs
+(2026-12-20), so ci_time stays on the pending list. `make test`
 runs the Python tests alone.
 
 | target | what it does |
