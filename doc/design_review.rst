@@ -213,7 +213,8 @@ requirements and the changes at hand, without simulation.
      - The parameter decks run one after another, so every bench is one
        simulation at a time, and the core's configuration has only its four
        edges runs.
-     - whole check on a clean clone, 29.9 and 30.4 minutes (doc/notes/bench-run-time.md)
+     - whole check on a clean clone, 29.9 and 30.4 minutes here and 29.2
+       minutes in the project's CI (doc/notes/bench-run-time.md)
    * - 14
      - At 0.2 mV/ns the offset bench's up trip minus down trip holds about
        0.7 mV of comparator delay, so a figure called hysteresis no longer

@@ -219,7 +219,8 @@ calibration time, code, power and the mean duty at each level. `make check` is
 what CI runs: it runs `signoff run` on every configuration in signoff/, side by
 side with their logs in build/logs/, and prints the pending list. On a clean
 clone of this machine (8 cores) it took 29.9 and 30.4 minutes in two runs
-(2026-12-20), so ci_time stays on the pending list. `make test`
+(2026-12-20). The project's CI ran the whole of `.ci/run` for commit e090026,
+with the same benches, in 1750 s (29.2 minutes). `make test`
 runs the Python tests alone.
 
 | target | what it does |

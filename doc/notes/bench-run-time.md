@@ -26,7 +26,7 @@ one after another. signoff starts the benches in the order of the rows, so
 supply_step, whose stretch row comes last in the locked limits, waits for the
 model benches and starts about 18 minutes in. Each whole-circuit run with the
 extracted core takes 11 to 13 minutes side by side, and the skew fault reruns
-the edges bench at every corner. This is listed as ci_time.
+the edges bench at every corner. This was listed as ci_time.
 
 ## Cutting the whole check
 
@@ -87,9 +87,10 @@ first run after the cuts. The pwm runs took 16 to 19 minutes, and the
 supply_step, model_track and model_drift runs, which signoff starts last, ended
 the rows. A later run, after one line of tools/supply_step_bench.py and some
 documents had changed, took 30.4 minutes with the same figures. The check thus
-sits at 30 minutes on this machine, and ci_time stays on the pending list. The
-last check before the cuts took 59 minutes here and 51 minutes in the
-project's CI.
+sits at 30 minutes on this machine. The last check before the cuts took 59
+minutes here and 51 minutes in the project's CI. The project's CI then ran the
+whole of `.ci/run` for commit e090026, which has the benches of the 30.4-minute
+run, in 1750 s (29.2 minutes), and ci_time left the pending list.
 
 A step of 200 ps instead of 100 ps on the pwm bench at tt saved 11% and moved
 the duty at 50% by 0.5%. A 20 ps step instead of 10 ps on the edges bench at tt
