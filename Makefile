@@ -1,10 +1,27 @@
 CONFIG := signoff/scaduty.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYTHON ?= python3
 
-.PHONY: all rtl pwm test check detector plots datasheet-table clean
+.PHONY: all venv rtl pwm test check detector plots datasheet-table clean
 
 all: rtl
+
+# PYTHON ENVIRONMENT
+# Every Python that the build, the benches' scripts and the tests run comes
+# from build/venv, which holds requirements.txt and nothing else. Its bin comes
+# first on PATH, so the configurations' "python3 tools/..." find it too.
+BASE_PYTHON := $(shell command -v python3)
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 # LOGIC
 rtl: build/rtl/scaduty_cal
@@ -19,7 +36,7 @@ pwm: rtl layout
 	@cat build/signoff/scaduty.sim.pwm/spec/pwm/tt/post.log
 
 # TESTS
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, and each log is
@@ -51,7 +68,7 @@ JOBS ?= 3
 
 .PHONY: drift seeds startup crossed vbot
 
-detector:
+detector: venv
 	status=0; signoff sim sweeps/detector.toml detector detector_offset -j $(JOBS) -D spice=$(SPICE) \
 	  --out $(RUNS)/detector || status=$$?; \
 	$(PYTHON) tools/figures.py $(RUNS)/detector detector decision_errors residual_pct ripple_mv margin_mv \
@@ -59,20 +76,20 @@ detector:
 	$(PYTHON) tools/figures.py $(RUNS)/detector detector_offset offset_mv hysteresis_mv || status=1; \
 	exit $$status
 
-drift: rtl
+drift: rtl venv
 	$(PYTHON) tools/drift.py --spice $(SPICE) --out $(RUNS)/drift --jobs $(JOBS)
 
-seeds: rtl
+seeds: rtl layout venv
 	status=0; signoff sim sweeps/seeds.toml pwm -j $(JOBS) -D spice=$(SPICE) --out $(RUNS)/seeds || status=$$?; \
-	$(PYTHON) tools/figures.py $(RUNS)/seeds pwm cal_code duty_error_pct bad_pulses cal_time_us || status=1; \
+	$(PYTHON) tools/figures.py $(RUNS)/seeds pwm cal_code duty_error_pct bad_pulses rise_after_edge_ps || status=1; \
 	exit $$status
 
-startup: rtl
+startup: rtl venv
 	status=0; signoff sim sweeps/startup.toml pwm -j $(JOBS) -D spice=$(SPICE) --out $(RUNS)/startup || status=$$?; \
 	$(PYTHON) tools/startup.py $(RUNS)/startup || status=1; \
 	exit $$status
 
-crossed:
+crossed: venv
 	status=0; signoff sim sweeps/crossed.toml bias_loop edges offset detector -j $(JOBS) -D spice=$(SPICE) \
 	  --out $(RUNS)/crossed || status=$$?; \
 	$(PYTHON) tools/figures.py $(RUNS)/crossed bias_loop phase_margin_deg unity_gain_mhz dc_gain_db startup_ns \
@@ -107,14 +124,14 @@ plots: rtl layout layout-plot
 
 # DATASHEET TABLE
 # From the values of the last `make check`.
-datasheet-table:
+datasheet-table: venv
 	cd tools && $(PYTHON) datasheet_table.py ../build/signoff/scaduty/spec/values.csv --into ../doc/datasheet.md
 
 # LAYOUT
 # The GDS stays in build/ and is never committed. The PNG is committed.
 .PHONY: layout layout-plot
 
-layout:
+layout: venv
 	$(PYTHON) layout/core.py build/gds/core.gds
 
 layout-plot: layout
