@@ -128,6 +128,45 @@ def test_good_shapes():
         assert not measure.is_good_pulse(shape)
 
 
+# RISE AFTER THE CLOCK EDGE
+
+def test_rise_after_edge_of_a_known_delay():
+    wave = pulse_train([0.3], delay=1.5e-9)
+    evaluated, _ = measure.duty_sweep(wave, after=0)
+    assert measure.rise_after_edge(wave, evaluated) == pytest.approx(1.5e-9, abs=2e-12)
+
+
+def test_rise_after_edge_is_not_the_fall():
+    wave = pulse_train([0.3], delay=0.8e-9)
+    evaluated, _ = measure.duty_sweep(wave, after=0)
+    assert measure.rise_after_edge(wave, evaluated) == pytest.approx(0.8e-9, abs=2e-12)
+
+
+def test_rise_after_edge_averages_unequal_delays_in_both_orders():
+    early = pulse_train([0.3], delay=1.0e-9)
+    late = pulse_train([0.3], delay=1.2e-9)
+    for first, second in ((early, late), (late, early)):
+        wave = dict(first)
+        half = first["time"] >= first["time"][-1] / 2
+        wave["v(pwm)"] = np.where(half, second["v(pwm)"], first["v(pwm)"])
+        evaluated, _ = measure.duty_sweep(wave, after=0)
+        assert 1.0e-9 < measure.rise_after_edge(wave, evaluated) < 1.2e-9
+
+
+def test_rise_after_edge_without_clock_fails():
+    wave = pulse_train([0.3])
+    evaluated, _ = measure.duty_sweep(wave, after=0)
+    wave["v(clk)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError):
+        measure.rise_after_edge(wave, evaluated)
+
+
+def test_rise_after_edge_without_periods_fails():
+    wave = pulse_train([0.3])
+    with pytest.raises(MeasureError):
+        measure.rise_after_edge(wave, [])
+
+
 # EDGES AND RAMP
 
 def test_edge_time_of_a_known_ramp():

@@ -210,6 +210,25 @@ def worst_error(evaluated):
     return worst
 
 
+def rise_after_edge(wave, evaluated):
+    """Mean delay from the rising clock edge to the pwm rise, over the evaluated periods."""
+    time, vdd = wave["time"], wave["v(vdd)"]
+    clocks = level_crossings(time, wave["v(clk)"], vdd, 0.5, +1)
+    period = float(np.median(np.diff(clocks))) if clocks.size > 1 else math.nan
+    delays = []
+    for rise, _, _, _ in evaluated:
+        edges = clocks[clocks <= rise]
+        if edges.size == 0:
+            raise MeasureError(f"no clock edge before the pwm rise at {rise:.4g} s")
+        delay = rise - edges[-1]
+        if not delay < 0.5 * period:
+            raise MeasureError(f"pwm rises {delay:.3g} s after its clock edge, beyond half a period")
+        delays.append(delay)
+    if not delays:
+        raise MeasureError("no evaluated period")
+    return float(np.mean(delays))
+
+
 def levels(evaluated):
     """Evaluated periods grouped by envelope level: {ideal: [duties]}."""
     groups = {}

@@ -2,7 +2,8 @@
 import os
 import sys
 
-from measure import MeasureError, duty_sweep, levels, mean_over, read_wrdata, release_and_done, worst_error
+from measure import (MeasureError, duty_sweep, levels, mean_over, read_wrdata, release_and_done, rise_after_edge,
+                     worst_error)
 
 TRIM = [f"v(trim{bit})" for bit in range(5, -1, -1)]
 SUPPLY_CURRENT = "i(vsup)"
@@ -45,6 +46,7 @@ def main():
         if len(covered) < 5 or min(covered) > 0.16 or max(covered) < 0.84:
             raise MeasureError(f"duty sweep covers only {sorted(covered)}")
         power = power_at(wave, evaluated, 0.5)
+        rise = rise_after_edge(wave, evaluated)
     except MeasureError as error:
         print(f"pwm_post: {error}", file=sys.stderr)
         return 1
@@ -58,6 +60,7 @@ def main():
     print(f"duty_error_pct = {100 * worst_error(evaluated):.3f}")
     print(f"bad_pulses = {bad}")
     print(f"power_mw = {1e3 * power:.4f}")
+    print(f"rise_after_edge_ps = {1e12 * rise:.2f}")
     return 0
 
 
