@@ -42,7 +42,7 @@ electrical characteristics, curves and integration notes.
 | --- | --- | --- |
 | bias | spice/bias.spice | two-stage OTA forcing vbot across an rppd through an nMOS follower, Iu = vbot / R (10 uA at tt); cascoded pMOS and nMOS masters for pgate, pcasc and ngate |
 | ramp | spice/ramp.spice | cascoded pMOS source with a 6-bit binary DAC, I = I0 (0.75 + code/128); current steered into vbot during reset; 1 pF cap_cmim from ramp to vbot; 48 um reset switch with a dummy |
-| pulse | spice/pulse.spice | rst of 0.27 to 0.42 ns from each rising clock edge; blank = rst OR rst delayed by a current-starved stage that tracks the bias |
+| pulse | spice/pulse.spice | rst of 0.33 to 0.43 ns from each rising clock edge; blank = rst OR rst delayed; both delays starved by matched 0.5/2 um units that track the bias |
 | core | spice/core.spice, layout/core.py | comparator (96/0.2 um pMOS pair into rppd loads, two more resistor-loaded pMOS stages, an output pair into an nMOS mirror, and the NOR with blank; 1.28 mA at tt) and driver (two inverters into the 0.5 pF gate), drawn and extracted |
 | detector | spice/detector.spice | two rppd/cap_cmim sections (R2 = 8 R1), rppd divider at 0.8 vdd, precharge switches, StrongARM latch and NAND SR latch |
 | cal | rtl/scaduty_cal.sv | reset synchroniser, 16-cycle warm-up, six 32-cycle SAR bits, done after 211 cycles |
@@ -213,6 +213,12 @@ make pwm      # main job: whole circuit at tt, calibration and duty table
 make check    # tests: builds from source, Python tests, signoff run, pending list
 ```
 
+Both first create a Python environment in build/venv and install
+requirements.txt into it, with every package pinned. Every Python script of the
+build, the benches and the tests runs from there, so nothing installed by hand
+on a machine stands in for a missing line. To call `signoff sim` by hand, put
+build/venv/bin first on PATH.
+
 `make pwm` compiles the calibration logic for ngspice's d_cosim, draws the core,
 runs the pwm bench at the typical corner with the core extracted and prints the
 calibration time, code, power and the mean duty at each level. `make check` is
@@ -227,9 +233,9 @@ runs the Python tests alone.
 | --- | --- |
 | `make layout` | draws the core into build/gds/core.gds |
 | `make layout-plot` | remakes doc/core_layout.png |
-| `make plots` | remakes the datasheet's plots from the pwm, edges and offset benches (needs matplotlib) |
+| `make plots` | remakes the datasheet's plots from the pwm, edges and offset benches |
 | `make drift` | calibrates at one end of the temperature range and runs with the code held at the other |
-| `make seeds` | pwm bench on ten mismatch seeds at ss_hot and at ff_cold |
+| `make seeds` | pwm bench on ten mismatch seeds at ss_hot, ss_cold and ff_cold, core extracted |
 | `make startup` | pwm bench with a late clock and with an early reset release |
 | `make crossed` | block benches at eight crossed corners |
 | `make detector` | detector bench at every corner and on seeds, and the StrongARM offset |
@@ -246,8 +252,9 @@ under `RUNS` (default build/runs) and run `JOBS` simulations side by side
 
 | bench | circuit | figures |
 | --- | --- | --- |
-| pwm | whole circuit with the logic in d_cosim; calibration at 80%, then 15, 30, 50, 70 and 85% for ten periods each | duty_error_pct, bad_pulses, cal_time_us, cal_code, power_mw |
+| pwm | whole circuit with the logic in d_cosim; calibration at 80%, then 15, 30, 50, 70 and 85% for ten periods each | duty_error_pct, bad_pulses, cal_time_us, cal_code, power_mw, rise_after_edge_ps |
 | edges | bias, pulse, ramp and core into 0.5 pF; code set for 28 mV/ns by a first run at mid-scale; env at 15, 50 and 85% | delay_max_ps, delay_skew_ps, edge_max_ps, start_step_mv, constant_term_pct, cut_pulses |
+| pulse | bias, pulse, ramp at mid-scale and core into 0.5 pF, env at 50%; three periods after two that settle, on ten seeds at ss_cold | rst_start_ps, rst_end_ps, blank_end_ps, rise_ps (all after the clock edge), t_rise_ps |
 | offset | core alone, a 40 mV triangle in both directions, 200 ns each way | offset_mv, trip_spread_mv (the two trips apart, mostly the comparator delay) |
 | bias_loop | bias with the loop broken for AC, and a complete bias for start-up | phase_margin_deg, unity_gain_mhz, startup_ns |
 | supply_step | command: block parameters, the model calibrated in Icarus, then the whole circuit on transistors with that code held, vdd stepped to 1.08 and 1.32 V, env at 50% | duty_shift_pct, model_code |
@@ -284,7 +291,7 @@ lines say that it is a deliberate test bug.
 
 | fault | slip | caught by |
 | --- | --- | --- |
-| blank_delay_wide | the blanking delay's starved nMOS drawn 26 um instead of 2.6 um | skew row on the edges bench (scaduty.toml) |
+| blank_delay_wide | the blanking delay's starve device drawn 60 um instead of 6 um | skew row on the edges bench (scaduty.toml) |
 | pair_unit_swapped | one unit of the input pair's array moved from the ramp side to the env side (88 against 104 um) | LVS (core.toml) |
 | dac_bit4_double | bit 4 of the trim DAC drawn with the eight units of bit 5 | model_drift row, through the DAC weights that the model measures (scaduty.toml) |
 | sar_wrong_decision | the search keeps a bit on a low average instead of a high one | logic_bench row (scaduty.toml) |

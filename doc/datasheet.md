@@ -106,6 +106,19 @@ a clean clone of the commit that made the benches' run-time cuts
 | tracking error, 10 MHz multitone | -31.77 | -30.21 | -24.85 | dB | at most -35 (stretch) | model, extracted core | model_track |
 <!-- end of generated table -->
 
+### Mismatch
+
+The pwm testbench on ten fixed mismatch seeds at each of the three corners
+nearest a limit, with the core extracted (`make seeds`, doc/longer_runs.md,
+2026-12-20). The rise is the mean delay from the rising clock edge to the pwm
+rise, which the pulse block's starved delays set.
+
+| corner | code | duty error, 15 to 85% | duty at 85% | rise after the clock edge |
+| --- | --- | --- | --- | --- |
+| ss_hot | 44 to 52 | 0.78 to 1.90% | 85.05 to 85.68% | 1510 to 1548 ps, 13.9 ps sigma |
+| ss_cold | 40 to 51 | 0.52 to 2.20% | 85.17 to 85.80% | 1494 to 1542 ps, 16.3 ps sigma |
+| ff_cold | 5 to 12 | 0.44 to 1.26% | 85.00 to 86.20% | 910 to 946 ps, 11.6 ps sigma |
+
 ## Curves
 
 ![Duty error per period after calibration](duty_error.png)

@@ -9,9 +9,9 @@ target with its own configuration in sweeps/, which CI never reads.
 | target | configuration | testbenches | runs | time |
 | --- | --- | --- | --- | --- |
 | `make drift` | sweeps/drift.toml | pwm, held_code | 4 | 9 min on 2 cores |
-| `make seeds` | sweeps/seeds.toml | pwm | 20 | 42 min on 3 cores |
+| `make seeds` | sweeps/seeds.toml | pwm, core extracted | 30 | 64 min on 7 cores |
 | `make startup` | sweeps/startup.toml | pwm | 3 | 15 min on 1 core |
-| `make crossed` | sweeps/crossed.toml | bias_loop, edges, offset, detector | 32 | 19 min on 1 core |
+| `make crossed` | sweeps/crossed.toml | bias_loop, edges, offset, detector | 32 | 9 min on 5 cores |
 | `make detector` | sweeps/detector.toml | detector, detector_offset | 28 | 12 min on 2 cores |
 | `make vbot` | sweeps/vbot.toml | pwm, core extracted | 8 | 29 min on 4 cores |
 
@@ -20,11 +20,13 @@ under `RUNS` (default build/runs) and runs `JOBS` simulations side by side
 (default 3). It ends with a table of the figures of every run, and signoff
 prints its own verdict on the rows of the configuration.
 
-The figures below were made on 2026-12-20 from the schematic of the design as
-committed with this document (design 5 of the comparator, the core without
-wire-load capacitors), each target run as `make TARGET RUNS=build/final` with
-the JOBS given in the table above. The core is simulated from its schematic
-here. Its extraction differs from that schematic by less than 10 ps in the
+The seeds and crossed-corner figures below were made on 2026-12-20 from the
+design as committed with this document, with the pulse block's matched starve
+units (doc/notes/pulse-mismatch.md). The other figures were made earlier the
+same day with the pulse block before that change, and were not repeated. All
+of them have design 5 of the comparator, each target run as `make TARGET
+RUNS=build/final` with the JOBS given in the table above. Except in `make
+seeds` and `make vbot` the core is simulated from its schematic here. Its extraction differs from that schematic by less than 10 ps in the
 crossing delay (doc/notes/layout-wire-loads.md). The whole-circuit testbenches
 ran at a relative tolerance of 1e-4 for these figures. They have since moved
 to 1e-3, which moves the duty by less than 0.1%
@@ -72,37 +74,66 @@ clock edge, and the next blank ends the pulse about 100 ps before the
 comparator would. That takes about 1.4% of duty off the 85% level. A model
 that takes the duty from the ramp alone will not show this cut.
 
-## Trim range on mismatch seeds
+## Trim range and pulse timing on mismatch seeds
 
 The pwm testbench runs on ten fixed mismatch seeds at ss_hot and at ff_cold,
-the corners that land nearest the ends of the trim range without mismatch
-(codes 49 and 10). The code must stay at least 3 from each end (3 to 60).
+the corners that land nearest the ends of the trim range without mismatch,
+and at ss_cold, where the pulse block's starved delays spread most. The code
+must stay at least 3 from each end (3 to 60), and the duty error within 4% on
+every seed. The rise is the mean delay from the rising clock edge to the pwm
+rise over the periods judged after calibration.
 
-| seed | ss_hot code | ss_hot duty error | ff_cold code | ff_cold duty error |
-| --- | --- | --- | --- | --- |
-| 1 | 54 | 0.70% | 14 | 0.52% |
-| 2 | 46 | 1.73% | 7 | 0.99% |
-| 3 | 49 | 1.78% | 11 | 0.79% |
-| 4 | 48 | 2.01% | 8 | 1.50% |
-| 5 | 53 | 0.34% | 12 | 0.90% |
-| 6 | 47 | 2.25% | 9 | 1.48% |
-| 7 | 48 | 2.33% | 9 | 1.21% |
-| 8 | 47 | 1.38% | 7 | 0.67% |
-| 9 | 51 | 1.82% | 12 | 1.07% |
-| 10 | 49 | 2.77% | 12 | 1.57% |
+These figures come from `make seeds RUNS=build/final JOBS=7` on a clean clone
+of the commit that moved the pulse block to matched starve units
+(doc/notes/pulse-mismatch.md), with the core extracted, 2026-12-20. It took
+64 minutes. The 15% and 85% columns are the mean duty at those levels.
 
-Every code lies between 7 and 54, so the trim range holds on all 20 seeds with
-at least 7 codes to the bottom and 9 to the top. Over these seeds the code
-spreads by 2.7 codes sigma at ss_hot and 2.4 at ff_cold, which agrees with the
-plan's estimate of about ±7 codes at three sigma. No seed had a bad pulse, and
-every duty error is within the 4% limit, the worst being 2.77% at ss_hot seed
-10.
+| corner | seed | code | duty error | 15% | 85% | rise after the edge |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss_hot | 1 | 52 | 1.01% | 14.00% | 85.43% | 1545 ps |
+| ss_hot | 2 | 44 | 1.66% | 13.36% | 85.57% | 1510 ps |
+| ss_hot | 3 | 50 | 1.45% | 13.58% | 85.10% | 1525 ps |
+| ss_hot | 4 | 49 | 0.96% | 14.05% | 85.61% | 1543 ps |
+| ss_hot | 5 | 48 | 1.90% | 13.11% | 85.68% | 1548 ps |
+| ss_hot | 6 | 48 | 1.85% | 13.16% | 85.05% | 1530 ps |
+| ss_hot | 7 | 52 | 0.78% | 15.05% | 85.50% | 1545 ps |
+| ss_hot | 8 | 48 | 0.78% | 14.26% | 85.22% | 1512 ps |
+| ss_hot | 9 | 51 | 1.07% | 13.95% | 85.60% | 1542 ps |
+| ss_hot | 10 | 49 | 1.07% | 13.94% | 85.59% | 1535 ps |
+| ss_cold | 1 | 51 | 1.23% | 13.79% | 85.22% | 1536 ps |
+| ss_cold | 2 | 40 | 1.58% | 13.43% | 85.40% | 1494 ps |
+| ss_cold | 3 | 47 | 1.53% | 13.48% | 85.17% | 1507 ps |
+| ss_cold | 4 | 45 | 1.26% | 13.77% | 85.61% | 1531 ps |
+| ss_cold | 5 | 46 | 2.00% | 13.00% | 85.43% | 1542 ps |
+| ss_cold | 6 | 44 | 2.20% | 12.81% | 85.56% | 1520 ps |
+| ss_cold | 7 | 48 | 0.52% | 14.48% | 85.41% | 1528 ps |
+| ss_cold | 8 | 44 | 1.19% | 13.82% | 85.57% | 1497 ps |
+| ss_cold | 9 | 48 | 1.32% | 13.71% | 85.63% | 1529 ps |
+| ss_cold | 10 | 46 | 1.18% | 13.82% | 85.80% | 1523 ps |
+| ff_cold | 1 | 12 | 1.07% | 14.70% | 86.05% | 944 ps |
+| ff_cold | 2 | 5 | 0.94% | 14.06% | 85.54% | 910 ps |
+| ff_cold | 3 | 10 | 0.63% | 14.37% | 85.00% | 922 ps |
+| ff_cold | 4 | 8 | 0.85% | 14.64% | 85.67% | 939 ps |
+| ff_cold | 5 | 9 | 1.17% | 13.83% | 85.45% | 946 ps |
+| ff_cold | 6 | 9 | 0.93% | 14.09% | 85.49% | 934 ps |
+| ff_cold | 7 | 11 | 0.68% | 15.55% | 85.17% | 936 ps |
+| ff_cold | 8 | 7 | 0.62% | 14.52% | 85.39% | 921 ps |
+| ff_cold | 9 | 12 | 0.44% | 14.59% | 85.03% | 941 ps |
+| ff_cold | 10 | 9 | 1.26% | 14.48% | 86.20% | 937 ps |
 
-An earlier run of the same target, before the pwm testbench moved its envelope
-steps into the reset, counted two bad pulses on ff_cold seed 10. The step then
-landed inside a period and climbed faster than the ramp, so the comparator
-crossed twice (doc/notes/pwm-envelope-step.md). That was a fault of the
-testbench, and the seed has no bad pulse in the run above.
+Every code lies between 5 and 52, so the trim range holds on all 30 seeds with
+at least 5 codes to the bottom (ff_cold seed 2) and 8 to the top. No seed had
+a bad pulse, and every duty error is within the 4% limit, the worst being
+2.20% at ss_cold seed 6, where the 15% level reads 12.81%. No 85% level is
+clipped: the lowest reads 85.00% (ff_cold seed 3). The rise after the edge
+spreads by 13.9, 16.3 and 11.6 ps sigma at ss_hot, ss_cold and ff_cold
+(1494 to 1542 ps at ss_cold).
+
+This target was not run at ss_cold on the earlier pulse block. On these
+seeds at ss_cold its pulse testbench put the rise 1415 to 1858 ps after the
+edge (128 ps sigma, doc/notes/pulse-mismatch.md). The earlier run of this
+target at ss_hot and ff_cold, on that pulse block and the schematic core,
+gave codes of 7 to 54 and duty errors of at most 2.77%, with no bad pulse.
 
 ## Late clock and early reset release
 
@@ -157,33 +188,31 @@ Pulse, ramp and core (edges): crossing delay at most 600 ps, skew at most
 
 | crossing | delay_max_ps | delay_skew_ps | edge_max_ps | start_step_mv | constant_term_pct | cut_pulses | trim code |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_1v32_cold | 607.3 missed | 29.2 | 97.1 | 6.43 | -2.87 missed | 0 | 54 |
-| ff_1v08_hot | 600.2 missed | 44.7 | 107.9 | 6.63 | -2.86 missed | 0 | 9 |
-| sf | 613.8 missed | 54.7 | 98.0 | 6.49 | -2.58 missed | 0 | 32 |
-| fs | 619.5 missed | 11.9 | 112.3 | 5.92 | -2.89 missed | 0 | 30 |
-| tt_res_bcs_cap_bcs | 588.2 | 23.5 | 105.1 | 6.09 | -2.84 missed | 0 | 8 |
-| tt_res_wcs_cap_wcs | 643.6 missed | 42.4 | 104.9 | 6.21 | -2.56 missed | 0 | 56 |
-| tt_res_bcs_cap_wcs | 587.6 | 23.2 | 105.2 | 5.10 | -2.30 | 0 | 26 |
-| tt_res_wcs_cap_bcs | 644.8 missed | 43.2 | 105.0 | 7.31 | -3.17 missed | 0 | 33 |
+| ss_1v32_cold | 607.6 missed | 39.2 | 97.1 | 3.69 | -2.09 | 0 | 54 |
+| ff_1v08_hot | 600.3 missed | 67.4 | 107.6 | 6.66 | -2.55 missed | 0 | 9 |
+| sf | 613.9 missed | 47.4 | 98.0 | 5.01 | -1.91 | 0 | 32 |
+| fs | 619.6 missed | 20.6 | 112.4 | 5.06 | -2.30 | 0 | 30 |
+| tt_res_bcs_cap_bcs | 588.3 | 33.0 | 105.0 | 5.31 | -2.30 | 0 | 8 |
+| tt_res_wcs_cap_wcs | 643.7 missed | 33.8 | 105.0 | 4.71 | -1.92 | 0 | 56 |
+| tt_res_bcs_cap_wcs | 587.8 | 32.8 | 105.1 | 4.42 | -1.81 | 0 | 26 |
+| tt_res_wcs_cap_bcs | 645.2 missed | 35.0 | 105.0 | 5.64 | -2.42 | 0 | 33 |
 
 The trim code is the edges testbench's own, set for 28 mV/ns.
 
 Core alone (offset): no row at a single corner. The trip points were found at
-every crossing. This table was taken when the triangle ran 1.6 us each way and
-the deck called the spread of its two trips hysteresis_mv. The deck now runs
-200 ns each way and prints that spread as trip_spread_mv, about 0.7 mV, most
-of which is the comparator's delay.
+every crossing. trip_spread_mv is the spread of the two trips, most of which
+is the comparator's delay on the 200 ns triangle.
 
-| crossing | offset_mv | hysteresis_mv |
+| crossing | offset_mv | trip_spread_mv |
 | --- | --- | --- |
-| ss_1v32_cold | -0.59 | 0.16 |
-| ff_1v08_hot | -1.90 | 0.14 |
-| sf | -1.23 | 0.15 |
-| fs | -0.97 | 0.16 |
-| tt_res_bcs_cap_bcs | -1.39 | 0.16 |
-| tt_res_wcs_cap_wcs | -0.84 | 0.15 |
-| tt_res_bcs_cap_wcs | -1.39 | 0.16 |
-| tt_res_wcs_cap_bcs | -0.84 | 0.15 |
+| ss_1v32_cold | -0.60 | 0.75 |
+| ff_1v08_hot | -1.92 | 0.76 |
+| sf | -1.24 | 0.77 |
+| fs | -0.99 | 0.79 |
+| tt_res_bcs_cap_bcs | -1.40 | 0.78 |
+| tt_res_wcs_cap_wcs | -0.86 | 0.77 |
+| tt_res_bcs_cap_wcs | -1.40 | 0.78 |
+| tt_res_wcs_cap_bcs | -0.86 | 0.77 |
 
 Detector (detector): no wrong decision. The plan's targets, 3% residual and
 1 mV ripple, are printed but gate nothing.
@@ -199,12 +228,13 @@ Detector (detector): no wrong decision. The plan's targets, 3% residual and
 | tt_res_bcs_cap_wcs | 0 | 0.69 | 1.28 above target | 9.97 | 0.75 |
 | tt_res_wcs_cap_bcs | 0 | 0.88 | 1.08 above target | 10.36 | 0.75 |
 
-Bias, pulse, ramp and detector keep their rows at every crossing, so none of
-them was changed. Core misses the crossing delay at six crossings and the
-constant term at seven (doc/notes/core-crossed-corners.md). Both are the same
-misses as at the locked corners, and both stay on the pending list. The worst
-case for both is tt with res wcs and cap bcs (644.8 ps, -3.17%), which no
-locked corner covers. A row of the project's configuration cannot choose its
+Bias, pulse, ramp and detector keep their rows at every crossing. Core misses
+the crossing delay at six crossings, as at the locked corners, and the worst
+case is tt with res wcs and cap bcs (645.2 ps), which no locked corner covers.
+The constant term misses only at ff 1.08 V 105 C (-2.55%). Before the pulse
+block moved to matched starve units it missed at seven crossings (-2.56 to
+-3.17%, doc/notes/core-crossed-corners.md), because the ramp's start step was
+larger. Both misses stay on the pending list. A row of the project's configuration cannot choose its
 own passive corner, so that case is listed on the pending list (crossed_core).
 The bias loop's lowest phase margin (61.6 deg) and DC gain (37.1 dB) are at ff
 1.08 V 105 C, below every locked corner (67.3 deg at ss_hot), so that crossing
