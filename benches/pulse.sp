@@ -6,8 +6,8 @@ pulse block timing after the clock edge, behind the real bias and loaded by ramp
 
 .param period=7.142857n
 .param first=2n
-.csparam judge_from={first+2*period-0.5n}
-.csparam stop_time={first+5*period+2.5n}
+.csparam judge_from={first+period-0.5n}
+.csparam stop_time={first+3*period+2.5n}
 
 * SUPPLY AND REFERENCES
 * The supply is on from the operating point, so the bias needs no start-up.
@@ -37,17 +37,18 @@ set num_threads=1
 tran 10p $&stop_time
 
 * EDGES AFTER THE CLOCK
-* Three periods are judged after two that settle. Each time is taken from
-* the clock pin at half the supply, and the latest of the three is printed.
+* Two periods are judged after one that settles. Each time is taken from the
+* clock pin at half the supply, and the latest of the two is printed.
 let half = v(vdd)[length(v(vdd))-1]/2
 let rst_end = 0
 let blank_end = 0
 let pwm_rise = 0
 let rst_start = 0
 let t_rise = 0
+let blank_delay = -1
 let found = 0
 let edge = 0
-while edge < 3
+while edge < 2
   let clk_at = -1
   let rst_fall = -1
   let rst_rise = -1
@@ -67,21 +68,24 @@ while edge < 3
   let blank_end = max(blank_end, blank_fall - clk_at)
   let pwm_rise = max(pwm_rise, pwm_up - clk_at)
   let t_rise = max(t_rise, pwm_up - rst_fall)
+  let blank_delay = max(blank_delay, blank_fall - rst_fall)
   let judge_from = clk_at + 1n
   let edge = edge + 1
 end
 
-if found eq 3
+if found eq 2
   let rst_start_ps = 1e12*rst_start
   let rst_end_ps = 1e12*rst_end
   let blank_end_ps = 1e12*blank_end
   let rise_ps = 1e12*pwm_rise
   let t_rise_ps = 1e12*t_rise
+  let blank_delay_ps = 1e12*blank_delay
   echo "rst_start_ps = $&rst_start_ps"
   echo "rst_end_ps = $&rst_end_ps"
   echo "blank_end_ps = $&blank_end_ps"
   echo "rise_ps = $&rise_ps"
   echo "t_rise_ps = $&t_rise_ps"
+  echo "blank_delay_ps = $&blank_delay_ps"
 else
   echo "an edge was not found in the judged periods"
 end

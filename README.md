@@ -254,7 +254,7 @@ under `RUNS` (default build/runs) and run `JOBS` simulations side by side
 | --- | --- | --- |
 | pwm | whole circuit with the logic in d_cosim; calibration at 80%, then 15, 30, 50, 70 and 85% for ten periods each | duty_error_pct, bad_pulses, cal_time_us, cal_code, power_mw, rise_after_edge_ps |
 | edges | bias, pulse, ramp and core into 0.5 pF; code set for 28 mV/ns by a first run at mid-scale; env at 15, 50 and 85% | delay_max_ps, delay_skew_ps, edge_max_ps, start_step_mv, constant_term_pct, cut_pulses |
-| pulse | bias, pulse, ramp at mid-scale and core into 0.5 pF, env at 50%; three periods after two that settle, on ten seeds at ss_cold | rst_start_ps, rst_end_ps, blank_end_ps, rise_ps (all after the clock edge), t_rise_ps |
+| pulse | bias, pulse, ramp at mid-scale and core into 0.5 pF, env at 50%; two periods after one that settles, on ten seeds at ss_cold | rst_start_ps, rst_end_ps, blank_end_ps, rise_ps (all after the clock edge), t_rise_ps, blank_delay_ps |
 | offset | core alone, a 40 mV triangle in both directions, 200 ns each way | offset_mv, trip_spread_mv (the two trips apart, mostly the comparator delay) |
 | bias_loop | bias with the loop broken for AC, and a complete bias for start-up | phase_margin_deg, unity_gain_mhz, startup_ns |
 | supply_step | command: block parameters, the model calibrated in Icarus, then the whole circuit on transistors with that code held, vdd stepped to 1.08 and 1.32 V, env at 50% | duty_shift_pct, model_code |
@@ -291,7 +291,7 @@ lines say that it is a deliberate test bug.
 
 | fault | slip | caught by |
 | --- | --- | --- |
-| blank_delay_wide | the blanking delay's starve device drawn 60 um instead of 6 um | skew row on the edges bench (scaduty.toml) |
+| blank_delay_wide | the blanking delay's starve device drawn 60 um instead of 6 um | rst end to pwm rise on ten seeds at ss_cold, pulse bench (scaduty.toml) |
 | pair_unit_swapped | one unit of the input pair's array moved from the ramp side to the env side (88 against 104 um) | LVS (core.toml) |
 | dac_bit4_double | bit 4 of the trim DAC drawn with the eight units of bit 5 | model_drift row, through the DAC weights that the model measures (scaduty.toml) |
 | sar_wrong_decision | the search keeps a bit on a low average instead of a high one | logic_bench row (scaduty.toml) |

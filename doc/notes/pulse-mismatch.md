@@ -8,16 +8,18 @@ stages fed from a 0.5/0.2 um nMOS diode at 5 uA, and starved by 1.8/0.2 and
 gate. On the pulse testbench (benches/pulse.sp: bias, pulse, ramp at
 mid-scale and the extracted core, clk through 50 ohm) at ss_cold on ten
 mismatch seeds (`signoff sim signoff/scaduty.toml pulse --corner ss_cold
---samples 10`, 2026-12-20):
+--samples 10` with the earlier pulse block in a scratch copy, 2026-12-20):
 
-| figure, after the clock edge | no mismatch | ten seeds | sigma |
+| figure | no mismatch | ten seeds | sigma |
 | --- | --- | --- | --- |
-| end of rst | 772 ps | 729 to 924 ps | 55 ps |
-| end of blank | 1125 ps | 1016 to 1465 ps | 129 ps |
-| pwm rise | 1518 ps | 1415 to 1858 ps | 128 ps |
+| end of rst after the clock edge | 772 ps | 729 to 924 ps | 55 ps |
+| end of blank after the clock edge | 1125 ps | 1016 to 1465 ps | 129 ps |
+| pwm rise after the clock edge | 1518 ps | 1415 to 1858 ps | 128 ps |
+| end of rst to pwm rise (t_rise) | 746 ps | 686 to 934 ps | 75 ps |
 
 The latest seeds move pwm's rise so far that the next blank cuts the 85%
-pulse.
+pulse, and t_rise moves far enough from the comparator's 692 ps crossing delay
+to break the skew row.
 
 ## Cause
 
@@ -68,16 +70,17 @@ blank, it gives 9 to 12 ps by itself, and the bias OTA about 5 ps more.
 
 The same seeds after the change, on the same testbench (2026-12-20):
 
-| figure, after the clock edge | no mismatch | ten seeds | sigma |
+| figure | no mismatch | ten seeds | sigma |
 | --- | --- | --- | --- |
-| end of rst | 782 ps | 754 to 796 ps | 12.7 ps |
-| end of blank | 1116 ps | 1076 to 1122 ps | 15.3 ps |
-| pwm rise | 1510 ps | 1473 to 1522 ps | 16.8 ps |
+| end of rst after the clock edge | 778 ps | 751 to 792 ps | 12.6 ps |
+| end of blank after the clock edge | 1109 ps | 1069 to 1115 ps | 15.0 ps |
+| pwm rise after the clock edge | 1503 ps | 1466 to 1515 ps | 16.5 ps |
+| end of rst to pwm rise (t_rise) | 724 ps | 704 to 733 ps | 9.2 ps |
 
-The nominal timing stays close to the old one at every corner (rst end 606,
-780, 782 and 486 ps, blank end 916, 1120, 1116 and 770 ps at tt, ss_hot,
-ss_cold and ff_cold, against 573, 770, 772 and 448 ps and 885, 1110, 1125
-and 730 ps before). On the edges testbench with the core extracted the skew
+The nominal timing stays close to the old one at every corner. At tt, ss_hot,
+ss_cold and ff_cold rst ends 601, 773, 778 and 484 ps after the clock edge
+(573, 770, 772 and 448 ps before), and blank ends 908, 1108, 1109 and 765 ps
+after it (885, 1110, 1125 and 730 ps before). On the edges testbench with the core extracted the skew
 reads 55, 21, 55 and 77 ps, and the ramp's start step falls to 4.1 to 4.8 mV
 (it was 4.3 to 7.3 mV), because rst now ends a little later at tt and
 ff_cold.
