@@ -42,7 +42,7 @@ electrical characteristics, curves and integration notes.
 | --- | --- | --- |
 | bias | spice/bias.spice | two-stage OTA forcing vbot across an rppd through an nMOS follower, Iu = vbot / R (10 uA at tt); cascoded pMOS and nMOS masters for pgate, pcasc and ngate |
 | ramp | spice/ramp.spice | cascoded pMOS source with a 6-bit binary DAC, I = I0 (0.75 + code/128); current steered into vbot during reset; 1 pF cap_cmim from ramp to vbot; 48 um reset switch with a dummy |
-| pulse | spice/pulse.spice | rst of 0.33 to 0.43 ns from each rising clock edge; blank = rst OR rst delayed; both delays starved by matched 0.5/2 um units that track the bias |
+| pulse | spice/pulse.spice | rst of 0.32 to 0.42 ns from each rising clock edge; blank = rst OR rst delayed; both delays starved by matched 0.5/2 um units that track the bias |
 | core | spice/core.spice, layout/core.py | comparator (96/0.2 um pMOS pair into rppd loads, two more resistor-loaded pMOS stages, an output pair into an nMOS mirror, and the NOR with blank; 1.28 mA at tt) and driver (two inverters into the 0.5 pF gate), drawn and extracted |
 | detector | spice/detector.spice | two rppd/cap_cmim sections (R2 = 8 R1), rppd divider at 0.8 vdd, precharge switches, StrongARM latch and NAND SR latch |
 | cal | rtl/scaduty_cal.sv | reset synchroniser, 16-cycle warm-up, six 32-cycle SAR bits, done after 211 cycles |
@@ -66,36 +66,33 @@ which the calibration logic drives and reads.
 
 ## Results
 
-Each cell gives the figure on the schematic and, after the slash, with the core
-(comparator, blanking and driver) drawn and extracted. Bias, ramp, pulse and
-detector are simulated from their schematics in both. The sign-off run judges
-the extracted figures. Every figure comes from `signoff sim
-signoff/scaduty.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` of 2026-12-20 on
-the design as committed with this table, with `--schematic` for the first
-figure of each cell. The offset bench runs at tt only. The offset and
-supply-step rows were taken again after those benches changed
-(doc/notes/bench-run-time.md), the extracted figures from the sign-off run of
-`make check` on a clean clone.
+Every figure below comes from the sign-off run of `make check` on a clean
+clone of the commit that moved the pulse delays to matched starve units
+(commit 1b26351, 2026-12-21), with the core (comparator, blanking and driver) drawn
+and extracted. Bias, ramp, pulse and detector are simulated from their
+schematics. The schematic-core figures of the earlier pulse block were not
+taken again for this design.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 | --- | --- | --- | --- | --- | --- | --- |
-| duty error, 15 to 85%, after calibration | at most 4% | 1.12 / 1.21% | 1.64 / 1.35% | 2.03 / 1.74% | 0.82 / 0.94% | pwm |
-| missing or runt pulses | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | pwm |
-| calibration time | at most 1.6 us | 1.50 / 1.50 us | 1.50 / 1.50 us | 1.50 / 1.50 us | 1.50 / 1.50 us | pwm |
-| calibration code | 1 to 62 | 28 / 27 | 49 / 49 | 46 / 46 | 10 / 8 | pwm |
-| power at 50% duty | at most 2.0 mW (tt) | 1.86 / 1.86 mW | 1.38 / 1.38 mW | 1.32 / 1.32 mW | 2.48 / 2.47 mW | pwm |
-| ramp crossing to pwm 50% | at most 600 ps | 617 / 615 ps | 736 / 741 ps | 685 / 692 ps | 532 / 524 ps | edges (missed) |
-| rise and fall delay difference | at most 100 ps | 33 / 54 ps | 49 / 19 ps | 105 / 71 ps | 69 / 79 ps | edges |
-| driver 10-90% edges, 0.5 pF | at most 200 ps | 105 / 106 ps | 159 / 161 ps | 145 / 146 ps | 71 / 71 ps | edges |
-| constant duty term b (project's row) | within 2.5% | -2.70 / -2.03% | -2.80 / -2.08% | -3.53 / -2.96% | -2.98 / -2.31% | edges (missed at ss_cold) |
-| ramp start step (plan, no row) | 1.5 mV | 6.17 / 5.50 mV | 4.90 / 4.38 mV | 4.75 / 4.27 mV | 7.28 / 6.40 mV | edges |
+| duty error, 15 to 85%, after calibration | at most 4% | 1.05% | 1.59% | 1.59% | 0.78% | pwm |
+| missing or runt pulses | 0 | 0 | 0 | 0 | 0 | pwm |
+| calibration time | at most 1.6 us | 1.50 us | 1.50 us | 1.50 us | 1.50 us | pwm |
+| calibration code | 1 to 62 | 28 | 49 | 46 | 9 | pwm |
+| power at 50% duty | at most 2.0 mW (tt) | 1.90 mW | 1.41 mW | 1.35 mW | 2.52 mW | pwm |
+| ramp crossing to pwm 50% | at most 600 ps | 615 ps | 741 ps | 693 ps | 525 ps | edges (missed) |
+| rise and fall delay difference | at most 100 ps | 55 ps | 21 ps | 55 ps | 77 ps | edges |
+| driver 10-90% edges, 0.5 pF | at most 200 ps | 106 ps | 161 ps | 146 ps | 71 ps | edges |
+| constant duty term b (project's row) | within 2.5% | -1.53% | -2.04% | -2.66% | -1.50% | edges (missed at ss_cold) |
+| ramp start step (plan, no row) | 1.5 mV | 4.55 mV | 4.22 mV | 4.12 mV | 4.77 mV | edges |
 | bias loop phase margin | at least 45 deg | 73 deg | 67 deg | 79 deg | 79 deg | bias_loop (no core) |
 | bias loop phase margin, ff 1.08 V 105 C (project's row) | at least 45 deg | | | | 62 deg | bias_loop (no core) |
-| comparator offset sigma, 20 seeds | at most 2 mV | 1.19 / 1.01 mV | | | | offset, `--samples 20` |
-| duty shift for a supply step to 1.08 or 1.32 V (stretch) | at most 3% | 0.72 / 0.66% | 0.68 / 0.33% | 1.42 / 0.97% | 1.07 / 0.82% | supply_step, code from the model's calibration |
+| comparator offset sigma, 20 seeds | at most 2 mV | 1.01 mV | | | | offset, `--samples 20` |
+| pwm rise after the clock edge, 10 seeds (project's rows) | 20 ps sigma, each at most 1.6 ns | | | 1466 to 1515 ps, 16.5 ps sigma | | pulse |
+| rst end to pwm rise, 10 seeds (project's row) | 592 to 792 ps | | | 704 to 733 ps | | pulse |
+| duty shift for a supply step to 1.08 or 1.32 V (stretch) | at most 3% | 0.59% | 0.51% | 1.18% | 0.80% | supply_step, code from the model's calibration |
 
-The skew reads 105 ps at ss_cold on the schematic and 71 ps on the extracted
-core, where the row is judged. The detector has no row of its own. `make
+The detector has no row of its own. `make
 detector` (doc/longer_runs.md, schematic) gives no wrong decision at the four
 corners and on four seeds, a residual of 0.28 to 2.04% 31 cycles after a 10%
 step, a ripple of 1.16 mV at tt and 1.96 mV at ff_cold against the plan's 1 mV,
@@ -106,12 +103,12 @@ the level sets last ten periods each after calibration at 80%:
 
 | envelope | ideal | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| 0.13 V | 15% | 14.0% | 13.7% | 13.3% | 14.2% |
-| 0.16 V | 30% | 29.4% | 29.0% | 28.8% | 29.5% |
-| 0.20 V | 50% | 49.9% | 49.5% | 49.5% | 50.0% |
-| 0.24 V | 70% | 70.4% | 70.0% | 70.0% | 70.5% |
-| 0.26 V | 80% | 80.6% | 80.4% | 80.3% | 80.6% |
-| 0.27 V | 85% | 86.1% | 85.4% | 85.3% | 85.9% |
+| 0.13 V | 15% | 14.0% | 13.4% | 13.4% | 14.2% |
+| 0.16 V | 30% | 29.3% | 28.9% | 29.0% | 29.6% |
+| 0.20 V | 50% | 49.8% | 49.4% | 49.7% | 50.1% |
+| 0.24 V | 70% | 70.2% | 69.9% | 70.2% | 70.5% |
+| 0.26 V | 80% | 80.4% | 80.4% | 80.5% | 80.7% |
+| 0.27 V | 85% | 85.5% | 85.4% | 85.5% | 85.6% |
 
 ![Duty error per period after calibration at the four corners](doc/duty_error.png)
 
@@ -123,11 +120,21 @@ that is missed: 0.52 to 0.74 ns on the extracted core against 0.6 ns. Eleven
 comparator designs are recorded in doc/notes/comparator-delay.md and
 doc/notes/comparator-folded.md. None meets the row within the power limit, so
 the row stays on the pending list as out of reach for this chain, with its best
-figure. The constant duty term misses the plan's 2.5% at ss_cold, from the
-ramp's 4.3 to 7.3 mV start step with the comparator connected (plan: 1.5 mV).
-Neither moves the duty much: the blanking delay makes the rise delay track the
-fall delay and calibration removes most of the constant term, so the duty error
-is at most 1.74% with the core extracted (2.03% on the schematic).
+figure. The constant duty term misses the plan's 2.5% at ss_cold (-2.66%),
+from the ramp's 4.1 to 4.8 mV start step with the comparator connected (plan:
+1.5 mV). Neither moves the duty much: the blanking delay makes the rise delay
+track the fall delay and calibration removes most of the constant term, so the
+duty error is at most 1.59% with the core extracted.
+
+The pulse block's starved delays set when pwm rises after the clock edge. Their
+currents come from matched 0.5/2 um units and a stacked pgate copy, so on ten
+mismatch seeds at ss_cold the rise spreads by 16.5 ps sigma on the pulse
+bench, against 128 ps with the earlier weak-inversion devices
+(doc/notes/pulse-mismatch.md). That matching costs about 37 uW at tt, most of
+it the width stage's starve current while clk is low and the 20 uA pgate copy.
+`make seeds` with the core extracted (doc/longer_runs.md) shows no clipped 85%
+level on 30 seeds at ss_hot, ss_cold and ff_cold, and a duty error of at most
+2.20%.
 signoff/pending lists every open item with its reason.
 
 ## Layout
@@ -151,28 +158,28 @@ model/scaduty_model.sv is a real-number model of the analog blocks that reads
 like the duty equation, with its parameters measured on the blocks at the
 corner being judged (doc/model.md). The model bench calibrates it with the
 logic in Icarus and runs the whole circuit on transistors at the same code and
-five inputs, with the core extracted. The table comes from the sign-off run
-of `make check` on a clean clone (2026-12-20).
+five inputs, with the core extracted. The table comes from the same sign-off
+run as the results above.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| model code | | 27 | 49 | 46 | 8 |
-| model against transistors, worst of five inputs | at most 1% | 0.36% | 0.17% | 0.29% | 0.19% |
-| duty error with the code held at -40 and 105 C (model_drift) | at most 4% | 1.52% | 2.06% | 1.80% | 0.95% |
-| tracking error, 10 MHz multitone (stretch) | at most -35 dB | -30.2 dB | -27.3 dB | -24.8 dB | -31.8 dB |
+| model code | | 28 | 49 | 46 | 9 |
+| model against transistors, worst of five inputs | at most 1% | 0.12% | 0.41% | 0.19% | 0.26% |
+| duty error with the code held at -40 and 105 C (model_drift) | at most 4% | 0.99% | 1.75% | 1.84% | 0.96% |
+| tracking error, 10 MHz multitone (stretch) | at most -35 dB | -31.7 dB | -28.0 dB | -27.2 dB | -31.8 dB |
 
 The model finds the same codes as the pwm bench on the extracted core. On 20
-mismatch seeds at tt (model_cal, `signoff sim signoff/scaduty.toml model_cal
---corner tt --samples 20`, 2026-12-20) each seed's comparator, bias, DAC and
-StrongARM offsets come from seeded transistor runs of the blocks. The model
-then calibrates in 1.503 us on every seed (limit 1.6 us) to codes 24 to 31
-(limit 1 to 62), with its duty at 80% within 79.88 to 80.88%. The comparator
+mismatch seeds at tt (model_cal in the same sign-off run) each seed's
+comparator, bias, DAC and StrongARM offsets come from seeded transistor runs
+of the blocks. The model then calibrates in 1.503 us on every seed (limit
+1.6 us) to codes 24 to 32 (limit 1 to 62), with its duty at 80% within 80.14 to
+80.99%. The comparator
 offset on these seeds, read as a DC trip point, spreads by 1.31 mV sigma, and
 the StrongARM's by 2.66 mV. The tracking error is held against the
 envelope's swing about its mean and misses the stretch row, because the
 constant term left after calibration, b (1 - D / 0.8), is largest at 15%.
-`make drift` on transistors (doc/longer_runs.md) gave 2.31% for the held code,
-against 2.05% from the model.
+`make drift` on transistors (doc/longer_runs.md, with the earlier pulse block)
+gave 2.31% for the held code, against 2.05% from the model at that time.
 
 ## Logic
 
@@ -195,14 +202,16 @@ does not run as installed and is not used.
 
 ## Longer runs
 
-doc/longer_runs.md records the runs that CI does not make, each a make target on
-the schematic: the temperature drift with the code held from one end of the
-range at the other (worst 2.31% against 4%), the trim range on ten mismatch
-seeds at ss_hot and ff_cold (codes 7 to 54, duty error at most 2.77%), a late
-clock and an early reset release (both end at the normal code), the block
-benches at eight crossed corners (the core misses the crossing delay at six and
-the constant term at seven, as at the locked corners, and every other block
-keeps its rows), and the detector on corners and seeds.
+doc/longer_runs.md records the runs that CI does not make, each a make target:
+the trim range and the pulse timing on ten mismatch seeds at ss_hot, ss_cold
+and ff_cold with the core extracted (codes 5 to 52, duty error at most 2.20%,
+no 85% level clipped, the rise after the clock edge within 16.3 ps sigma), the
+block benches at eight crossed corners on the schematic (the core misses the
+crossing delay at six and the constant term at one, and every other block
+keeps its rows), and, with the earlier pulse block, the temperature drift with
+the code held from one end of the range at the other (worst 2.31% against
+4%), a late clock and an early reset release (both end at the normal code) and
+the detector on corners and seeds.
 
 ## Use
 
@@ -224,10 +233,10 @@ runs the pwm bench at the typical corner with the core extracted and prints the
 calibration time, code, power and the mean duty at each level. `make check` is
 what CI runs: it runs `signoff run` on every configuration in signoff/, side by
 side with their logs in build/logs/, and prints the pending list. On a clean
-clone of this machine (8 cores) it took 29.9 and 30.4 minutes in two runs
-(2026-12-20). The project's CI ran the whole of `.ci/run` for commit e090026,
-with the same benches, in 1750 s (29.2 minutes). `make test`
-runs the Python tests alone.
+clone of this machine (8 cores) with an empty HOME, the whole of `.ci/run`
+took 1917 s and then 1819 s (30.3 minutes) for commit 1b26351 (2026-12-21),
+which is over the 30-minute aim (signoff/pending, ci_time). `make test` runs
+the Python tests alone.
 
 | target | what it does |
 | --- | --- |

@@ -20,10 +20,10 @@ under `RUNS` (default build/runs) and runs `JOBS` simulations side by side
 (default 3). It ends with a table of the figures of every run, and signoff
 prints its own verdict on the rows of the configuration.
 
-The seeds and crossed-corner figures below were made on 2026-12-20 from the
+The seeds and crossed-corner figures below were made on 2026-12-21 from the
 design as committed with this document, with the pulse block's matched starve
-units (doc/notes/pulse-mismatch.md). The other figures were made earlier the
-same day with the pulse block before that change, and were not repeated. All
+units (doc/notes/pulse-mismatch.md). The other figures were made on 2026-12-20
+with the pulse block before that change, and were not repeated. All
 of them have design 5 of the comparator, each target run as `make TARGET
 RUNS=build/final` with the JOBS given in the table above. Except in `make
 seeds` and `make vbot` the core is simulated from its schematic here. Its extraction differs from that schematic by less than 10 ps in the
@@ -85,7 +85,7 @@ rise over the periods judged after calibration.
 
 These figures come from `make seeds RUNS=build/final JOBS=7` on a clean clone
 of the commit that moved the pulse block to matched starve units
-(doc/notes/pulse-mismatch.md), with the core extracted, 2026-12-20. It took
+(doc/notes/pulse-mismatch.md), with the core extracted, 2026-12-21. It took
 64 minutes. The 15% and 85% columns are the mean duty at those levels.
 
 | corner | seed | code | duty error | 15% | 85% | rise after the edge |

@@ -8,7 +8,7 @@ stages fed from a 0.5/0.2 um nMOS diode at 5 uA, and starved by 1.8/0.2 and
 gate. On the pulse testbench (benches/pulse.sp: bias, pulse, ramp at
 mid-scale and the extracted core, clk through 50 ohm) at ss_cold on ten
 mismatch seeds (`signoff sim signoff/scaduty.toml pulse --corner ss_cold
---samples 10` with the earlier pulse block in a scratch copy, 2026-12-20):
+--samples 10` with the earlier pulse block in a scratch copy, 2026-12-21):
 
 | figure | no mismatch | ten seeds | sigma |
 | --- | --- | --- | --- |
@@ -59,8 +59,8 @@ blank, it gives 9 to 12 ps by itself, and the bias OTA about 5 ps more.
 - Each starve device sits straight on its output node and fights the
   precharge pMOS while its input is low. No switch is in series, so no
   channel charge moves at the clock edge. The width stage fights for half of
-  every period and costs about 12 uW at tt. The blanking stage fights only
-  during rst.
+  every period, about 12 uW at tt by estimate (20 uA for half the period).
+  The blanking stage fights only during rst.
 - The pgate copy (four units, about 20 uA) and the diode (sixteen units a
   device) are stacked pairs. They set the unit density with four times the
   gate area of a single row and no more current.
@@ -68,7 +68,7 @@ blank, it gives 9 to 12 ps by itself, and the bias OTA about 5 ps more.
   device is still saturated, and the width stage's squaring inverter drives
   the NOR directly (2/0.4 um, strong enough to hold clkd low while pre rises).
 
-The same seeds after the change, on the same testbench (2026-12-20):
+The same seeds after the change, on the same testbench (2026-12-21):
 
 | figure | no mismatch | ten seeds | sigma |
 | --- | --- | --- | --- |
@@ -83,7 +83,9 @@ ss_cold and ff_cold rst ends 601, 773, 778 and 484 ps after the clock edge
 after it (885, 1110, 1125 and 730 ps before). On the edges testbench with the core extracted the skew
 reads 55, 21, 55 and 77 ps, and the ramp's start step falls to 4.1 to 4.8 mV
 (it was 4.3 to 7.3 mV), because rst now ends a little later at tt and
-ff_cold.
+ff_cold. Power at tt on the pwm testbench rose from 1.861 to 1.899 mW (the
+sign-off runs before and after, 2026-12-20 and 2026-12-21), against the
+specification's 2.0 mW.
 
 At ss_cold the 85% pulse meets the next blank once pwm rises about 1.63 ns
 after the edge (1504 ps on the edges testbench plus 128 ps from the 85% fall
