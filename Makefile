@@ -79,7 +79,7 @@ detector: venv
 drift: rtl venv
 	$(PYTHON) tools/drift.py --spice $(SPICE) --out $(RUNS)/drift --jobs $(JOBS)
 
-seeds: rtl layout venv
+seeds: rtl layout
 	status=0; signoff sim sweeps/seeds.toml pwm -j $(JOBS) -D spice=$(SPICE) --out $(RUNS)/seeds || status=$$?; \
 	$(PYTHON) tools/figures.py $(RUNS)/seeds pwm cal_code duty_error_pct bad_pulses rise_after_edge_ps || status=1; \
 	exit $$status
@@ -110,7 +110,7 @@ clean:
 	rm -rf build
 
 # DATASHEET PLOTS
-# Needs matplotlib. The pwm and edges benches run at every corner and the
+# The pwm and edges benches run at every corner and the
 # offset bench on 20 seeds, all with the core extracted.
 PLOTS := build/plots
 

@@ -130,16 +130,11 @@ def test_good_shapes():
 
 # RISE AFTER THE CLOCK EDGE
 
-def test_rise_after_edge_of_a_known_delay():
-    wave = pulse_train([0.3], delay=1.5e-9)
+@pytest.mark.parametrize("delay", [0.8e-9, 1.5e-9])
+def test_rise_after_edge_of_a_known_delay(delay):
+    wave = pulse_train([0.3], delay=delay)
     evaluated, _ = measure.duty_sweep(wave, after=0)
-    assert measure.rise_after_edge(wave, evaluated) == pytest.approx(1.5e-9, abs=2e-12)
-
-
-def test_rise_after_edge_is_not_the_fall():
-    wave = pulse_train([0.3], delay=0.8e-9)
-    evaluated, _ = measure.duty_sweep(wave, after=0)
-    assert measure.rise_after_edge(wave, evaluated) == pytest.approx(0.8e-9, abs=2e-12)
+    assert measure.rise_after_edge(wave, evaluated) == pytest.approx(delay, abs=2e-12)
 
 
 def test_rise_after_edge_averages_unequal_delays_in_both_orders():

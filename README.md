@@ -67,8 +67,8 @@ which the calibration logic drives and reads.
 ## Results
 
 Every figure below comes from the sign-off run of `make check` on a clean
-clone of the commit that moved the pulse delays to matched starve units
-(commit 1b26351, 2026-12-21), with the core (comparator, blanking and driver) drawn
+clone of commit 1b26351 (2026-12-21), whose pulse delays run on matched
+starve units, with the core (comparator, blanking and driver) drawn
 and extracted. Bias, ramp, pulse and detector are simulated from their
 schematics. The schematic-core figures of the earlier pulse block were not
 taken again for this design.

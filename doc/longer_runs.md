@@ -20,9 +20,10 @@ under `RUNS` (default build/runs) and runs `JOBS` simulations side by side
 (default 3). It ends with a table of the figures of every run, and signoff
 prints its own verdict on the rows of the configuration.
 
-The seeds and crossed-corner figures below were made on 2026-12-21 from the
-design as committed with this document, with the pulse block's matched starve
-units (doc/notes/pulse-mismatch.md). The other figures were made on 2026-12-20
+The seeds and crossed-corner figures below were made on 2026-12-21 on a clean
+clone of commit e7bc450, with the pulse block's matched starve units
+(doc/notes/pulse-mismatch.md). Its circuits are those committed with this
+document. The other figures were made on 2026-12-20
 with the pulse block before that change, and were not repeated. All
 of them have design 5 of the comparator, each target run as `make TARGET
 RUNS=build/final` with the JOBS given in the table above. Except in `make
@@ -84,7 +85,7 @@ every seed. The rise is the mean delay from the rising clock edge to the pwm
 rise over the periods judged after calibration.
 
 These figures come from `make seeds RUNS=build/final JOBS=7` on a clean clone
-of the commit that moved the pulse block to matched starve units
+of commit e7bc450, which moved the pulse block to matched starve units
 (doc/notes/pulse-mismatch.md), with the core extracted, 2026-12-21. It took
 64 minutes. The 15% and 85% columns are the mean duty at those levels.
 
