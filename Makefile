@@ -66,7 +66,7 @@ SPICE ?= spice
 RUNS ?= build/runs
 JOBS ?= 3
 
-.PHONY: drift seeds startup crossed vbot
+.PHONY: drift seeds startup crossed vbot env
 
 detector: venv
 	status=0; signoff sim sweeps/detector.toml detector detector_offset -j $(JOBS) -D spice=$(SPICE) \
@@ -104,6 +104,11 @@ crossed: venv
 vbot: rtl layout
 	status=0; signoff sim sweeps/vbot.toml pwm -j $(JOBS) --out $(RUNS)/vbot || status=$$?; \
 	$(PYTHON) tools/figures.py $(RUNS)/vbot pwm duty_error_pct bad_pulses cal_code vbot_sink_ua || status=1; \
+	exit $$status
+
+env: rtl layout
+	status=0; signoff sim sweeps/env.toml pwm -j $(JOBS) --out $(RUNS)/env || status=$$?; \
+	$(PYTHON) tools/figures.py $(RUNS)/env pwm duty_error_pct bad_pulses cal_code || status=1; \
 	exit $$status
 
 clean:

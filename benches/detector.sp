@@ -29,10 +29,12 @@ vramp ramp_source 0 pwl(0 0 20n 0.2)
 rramp ramp_source ramp 100
 
 * CORE AS THE DRIVER
-* The ramp pin is held at mid-scale and blank is off, so pwm follows env
-* with the comparator's delays and the driver's edges.
+* The ramp pin is held at mid-scale, so pwm follows env with the comparator's
+* delays and the driver's edges. The comparator holds each trip until blank,
+* which pulses for 0.3 ns as each period starts, as it does in the product.
 xbias vdd vss vbot pgate pcasc ngate bias
-xcore vdd vss env ramp vss ngate pwm core
+vblank blank 0 pulse(0 {vdd} 0 50p 50p 250p {T})
+xcore vdd vss env ramp blank ngate pwm core
 cgate pwm vss 0.5p
 
 * HOLD AND STROBE THROUGH KIT BUFFERS

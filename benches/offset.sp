@@ -6,6 +6,7 @@ comparator offset on a slow triangle
 .param sweep=200n
 .csparam sweep_start={settle}
 .csparam sweep_turn={settle+sweep}
+.csparam blank_end={settle+sweep+2.1n}
 .csparam sweep_end={settle+2*sweep}
 
 * SUPPLY AND REFERENCES
@@ -24,9 +25,15 @@ renv env_source env 100
 vtri tri_source 0 pwl(0 0.18 {settle} 0.18 {settle+sweep} 0.22 {settle+2*sweep} 0.18)
 rtri tri_source ramp 100
 
+* BLANK
+* The comparator holds its trip until blank, so blank pulses for 2 ns at the
+* start and again at the turn, where the ramp pin is still 20 mV above env.
+vblank blank 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 {settle+sweep} 0 {settle+sweep+0.1n} {vdd}
++ {settle+sweep+2n} {vdd} {settle+sweep+2.1n} 0)
+
 * DEVICE UNDER TEST
 xbias vdd vss vbot pgate pcasc ngate bias
-xcore vdd vss env ramp vss ngate pwm core
+xcore vdd vss env ramp blank ngate pwm core
 cgate pwm vss 0.5p
 
 .save v(vdd) v(env) v(ramp) v(pwm)
@@ -43,7 +50,7 @@ let half = v(vdd)[length(v(vdd))-1]/2
 let t_up = -1
 let t_down = -1
 meas tran t_up when v(pwm)=$&half fall=1 from=$&sweep_start to=$&sweep_turn
-meas tran t_down when v(pwm)=$&half rise=1 from=$&sweep_turn to=$&sweep_end
+meas tran t_down when v(pwm)=$&half rise=1 from=$&blank_end to=$&sweep_end
 let valid = (t_up gt 0) & (t_down gt 0)
 if valid gt 0.5
   meas tran up_ramp find v(ramp) at=$&t_up

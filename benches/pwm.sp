@@ -10,6 +10,7 @@ scaduty whole circuit, calibration and duty sweep
 .param sweep='clock_start+234*period+0.1n'
 .param stop='sweep+5*dwell+2*period'
 .param rvbot=20
+.param renv=100
 .csparam stop_time={stop}
 .csparam sweep_start={sweep}
 
@@ -31,7 +32,7 @@ venv env_source 0 pwl(0 0 20n 0.26
 + {sweep+2*dwell} 0.16 {sweep+2*dwell+50p} 0.20
 + {sweep+3*dwell} 0.20 {sweep+3*dwell+50p} 0.24
 + {sweep+4*dwell} 0.24 {sweep+4*dwell+50p} 0.27)
-renv env_source env 100
+renv env_source env {renv}
 
 * DEVICE UNDER TEST
 xdut vdd 0 clk env vbot trim5 trim4 trim3 trim2 trim1 trim0 hold strobe pwm high scaduty

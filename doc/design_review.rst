@@ -230,3 +230,72 @@ requirements and the changes at hand, without simulation.
        the model's calibration.
      - supply_step bench; doc/datasheet.md
 
+
+Fifth round
+-----------
+
+The fifth round reviewed the plan's second revision (a regenerative output
+stage and a quieter input) before any design work, with the circuits as built
+and the comparator, start-step, offset and skew notes. Nothing was simulated
+for it. The output stage that was built is described in
+doc/notes/comparator-regeneration.md and doc/notes/comparator-hold.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The delay budget counted design 5's early trip (2.25 mV, about 80 ps
+       at ss_hot) as speed. Offset-free, the output stage took 155 to 180 ps
+       from the last linear zero to the NOR threshold, so the budget could
+       not add up to 550 ps.
+     - blocks crossing delay
+     - Stage times are recorded offset-free. The output pair works into
+       diode loads with a cross-coupled share of 0.75, and push-pull mirrors
+       drive stage4, so stage4 balances where the pair does. The systematic
+       offset is within 0.35 mV at every corner. The row is still missed
+       and stays on the pending list.
+     - edges bench, delay_max_ps at every corner, core extracted; stage times
+       and ten designs in doc/notes/comparator-regeneration.md
+   * - 17
+     - Feedback from stop through a pMOS has no loop gain until stop reaches
+       mid-rail, which is where the driver switches anyway.
+     - blocks crossing delay
+     - No feedback from stop shapes the edge. Capacitive feedback from
+       stage4 or stop onto the light output-pair nodes was tried and gave
+       under 10 ps. The only feedback is hold, which switches the output
+       tail off once stop has fallen, arms only after stop has risen behind
+       blank, and is cleared by blank, so the trip point and the next period
+       are untouched.
+     - edges bench, cut_pulses and delay_skew_ps; offset bench (both trips);
+       fault cross_coupled_wide on the delay-skew row
+   * - 18
+     - b could not meet 1.5% at the revision's own allowances at ss_cold.
+     - eats the duty-error margin
+     - The blanking delay runs on 15 starve units instead of 12, which brings
+       t_fall - t_rise to within 60 ps at every corner on the schematic. The
+       start step fell from 4.1 to 4.8 mV to 0.9 to 2.0 mV, but not to 1 mV.
+       b is now within 0.7% at every corner.
+     - edges bench, constant_term_pct (the project's row) and start_step_mv
+       at every corner; ``make vbot``
+   * - 19
+     - Releasing the ramp later takes time straight out of the 85% pulse.
+     - eats a margin
+     - rst keeps its width. The step is cut on the drain side with a pair of
+       two thirds of the area, and blank turns the output tail on at once, so
+       the output stage settles while rst still holds the ramp. Cross-coupled
+       neutralising devices of a quarter to the whole pair were tried and did
+       not help, because the off-side drain hardly moves while the on-side
+       drain recovers.
+     - edges bench, cut_pulses at every corner; pwm bench, bad_pulses
+   * - 20
+     - A larger ramp capacitor does not fit the power target.
+     - minor
+     - The lever is dropped. The ramp is unchanged, and power at tt is
+       1.88 mW on the schematic.
+     - pwm bench, power_mw at tt

@@ -39,8 +39,8 @@ xmd2n rst preb vss vss sg13_lv_nmos w=6u l=0.13u ng=4 ; about 0.15 pF of reset s
 xmd2p rst preb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ; 70 ps rise at tt, 125 ps at ss_hot
 
 * BLANK DELAY
-xmb1p b1 preb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; precharges b1 within rst against 30 uA
-xmb1s b1 nbias vss vss sg13_lv_nmos w=6u l=2u ng=12 ; twelve starve units, 30 uA, set delta
+xmb1p b1 preb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; precharges b1 within rst against 38 uA
+xmb1s b1 nbias vss vss sg13_lv_nmos w=7.5u l=2u ng=15 ; fifteen starve units, 38 uA, set delta
 xmb2n b2 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; pulls b2 down within rst
 xmb2p b2 b1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; times the rising edge of b2 into the NAND
 
