@@ -258,8 +258,9 @@ doc/notes/comparator-regeneration.md and doc/notes/comparator-hold.md.
      - Stage times are recorded offset-free. The output pair works into
        diode loads with a cross-coupled share of 0.75, and push-pull mirrors
        drive stage4, so stage4 balances where the pair does. The systematic
-       offset is within 0.35 mV at every corner. The row is still missed
-       and stays on the pending list.
+       offset is within 0.4 mV at every corner and crossing. The row is
+       still missed (769 ps at ss_hot, extracted) and stays on the pending
+       list.
      - edges bench, delay_max_ps at every corner, core extracted; stage times
        and ten designs in doc/notes/comparator-regeneration.md
    * - 17
@@ -277,10 +278,10 @@ doc/notes/comparator-regeneration.md and doc/notes/comparator-hold.md.
    * - 18
      - b could not meet 1.5% at the revision's own allowances at ss_cold.
      - eats the duty-error margin
-     - The blanking delay runs on 15 starve units instead of 12, which brings
-       t_fall - t_rise to within 60 ps at every corner on the schematic. The
-       start step fell from 4.1 to 4.8 mV to 0.9 to 2.0 mV, but not to 1 mV.
-       b is now within 0.7% at every corner.
+     - The blanking delay runs on 15 starve units instead of 12. On the
+       extracted core t_fall - t_rise is 11 to 68 ps, not 30 ps, and the
+       start step fell from 4.1 to 4.8 mV to 0.9 to 1.9 mV, not to 1 mV. The
+       two partly cancel, and b is within 0.4% at every corner.
      - edges bench, constant_term_pct (the project's row) and start_step_mv
        at every corner; ``make vbot``
    * - 19
@@ -297,5 +298,5 @@ doc/notes/comparator-regeneration.md and doc/notes/comparator-hold.md.
      - A larger ramp capacitor does not fit the power target.
      - minor
      - The lever is dropped. The ramp is unchanged, and power at tt is
-       1.88 mW on the schematic.
+       1.87 mW with the core extracted.
      - pwm bench, power_mw at tt

@@ -23,7 +23,7 @@ ROWS = [
     ("offset_sigma", "comparator offset sigma, 20 seeds", "at most 2", EXTRACTED, "offset"),
     ("pulse_rise_spread", "spread of the pwm rise after the clock edge, 10 seeds", "at most 20", EXTRACTED, "pulse"),
     ("pulse_rise_seeds", "pwm rise after the clock edge, 10 seeds at ss_cold", "at most 1600", EXTRACTED, "pulse"),
-    ("pulse_blank_seeds", "rst end to pwm rise, 10 seeds at ss_cold", "592 to 792", EXTRACTED, "pulse"),
+    ("pulse_blank_seeds", "rst end to pwm rise, 10 seeds at ss_cold", "619 to 819", EXTRACTED, "pulse"),
     ("bias_stability", "bias loop phase margin", "at least 45", "schematic", "bias_loop"),
     ("bias_stability_fast_hot", "bias loop phase margin, ff, 1.08 V, 105 C", "at least 45", "schematic",
      "bias_loop"),

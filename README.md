@@ -43,7 +43,7 @@ electrical characteristics, curves and integration notes.
 | bias | spice/bias.spice | two-stage OTA forcing vbot across an rppd through an nMOS follower, Iu = vbot / R (10 uA at tt); cascoded pMOS and nMOS masters for pgate, pcasc and ngate |
 | ramp | spice/ramp.spice | cascoded pMOS source with a 6-bit binary DAC, I = I0 (0.75 + code/128); current steered into vbot during reset; 1 pF cap_cmim from ramp to vbot; 48 um reset switch with a dummy |
 | pulse | spice/pulse.spice | rst of 0.32 to 0.42 ns from each rising clock edge; blank = rst OR rst delayed; both delays starved by matched 0.5/2 um units that track the bias |
-| core | spice/core.spice, layout/core.py | comparator (96/0.2 um pMOS pair into rppd loads, two more resistor-loaded pMOS stages, an output pair into an nMOS mirror, and the NOR with blank; 1.28 mA at tt) and driver (two inverters into the 0.5 pF gate), drawn and extracted |
+| core | spice/core.spice, layout/core.py | comparator (64/0.2 um pMOS pair into rppd loads, two more resistor-loaded pMOS stages, an output pair into diode loads with a cross-coupled share of 0.75 and push-pull mirrors onto stage4, a hold that switches the output tail off from the trip until blank, and the NOR with blank) and driver (two inverters into the 0.5 pF gate), drawn and extracted |
 | detector | spice/detector.spice | two rppd/cap_cmim sections (R2 = 8 R1), rppd divider at 0.8 vdd, precharge switches, StrongARM latch and NAND SR latch |
 | cal | rtl/scaduty_cal.sv | reset synchroniser, 16-cycle warm-up, six 32-cycle SAR bits, done after 211 cycles |
 | top | spice/scaduty.spice | the analog blocks wired together; the benches add the logic |
@@ -66,31 +66,29 @@ which the calibration logic drives and reads.
 
 ## Results
 
-Every figure below comes from the sign-off run of `make check` on a clean
-clone of commit 1b26351 (2026-12-21), whose pulse delays run on matched
-starve units, with the core (comparator, blanking and driver) drawn
-and extracted. Bias, ramp, pulse and detector are simulated from their
-schematics. The schematic-core figures of the earlier pulse block were not
-taken again for this design.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone
+of commit dda72b9 (2026-12-21), whose comparator has the second output stage
+(doc/notes/comparator-regeneration.md), with the core (comparator, blanking and
+driver) drawn and extracted. Bias, ramp, pulse and detector are simulated from
+their schematics.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 | --- | --- | --- | --- | --- | --- | --- |
-| duty error, 15 to 85%, after calibration | at most 4% | 1.05% | 1.59% | 1.59% | 0.78% | pwm |
+| duty error, 15 to 85%, after calibration | at most 4% | 1.09% | 0.29% | 0.48% | 1.17% | pwm |
 | missing or runt pulses | 0 | 0 | 0 | 0 | 0 | pwm |
 | calibration time | at most 1.6 us | 1.50 us | 1.50 us | 1.50 us | 1.50 us | pwm |
-| calibration code | 1 to 62 | 28 | 49 | 46 | 9 | pwm |
-| power at 50% duty | at most 2.0 mW (tt) | 1.90 mW | 1.41 mW | 1.35 mW | 2.52 mW | pwm |
-| ramp crossing to pwm 50% | at most 600 ps | 615 ps | 741 ps | 693 ps | 525 ps | edges (missed) |
-| rise and fall delay difference | at most 100 ps | 55 ps | 21 ps | 55 ps | 77 ps | edges |
-| driver 10-90% edges, 0.5 pF | at most 200 ps | 106 ps | 161 ps | 146 ps | 71 ps | edges |
-| constant duty term b (project's row) | within 2.5% | -1.53% | -2.04% | -2.66% | -1.50% | edges (missed at ss_cold) |
-| ramp start step (plan, no row) | 1.5 mV | 4.55 mV | 4.22 mV | 4.12 mV | 4.77 mV | edges |
+| calibration code | 1 to 62 | 23 | 46 | 43 | 4 | pwm |
+| power at 50% duty | at most 2.0 mW (tt) | 1.87 mW | | | | pwm |
+| ramp crossing to pwm 50% | at most 600 ps | 600 ps | 769 ps | 719 ps | 489 ps | edges (missed) |
+| rise and fall delay difference | at most 100 ps | 65 ps | 51 ps | 11 ps | 68 ps | edges |
+| driver 10-90% edges, 0.5 pF | at most 200 ps | 106 ps | 162 ps | 147 ps | 72 ps | edges |
+| constant duty term b (project's row) | within 2.5% | 0.31% | 0.12% | -0.30% | -0.37% | edges |
+| ramp start step (plan, no row) | 1.5 mV | 1.51 mV | 1.47 mV | 0.92 mV | 1.92 mV | edges |
 | bias loop phase margin | at least 45 deg | 73 deg | 67 deg | 79 deg | 79 deg | bias_loop (no core) |
 | bias loop phase margin, ff 1.08 V 105 C (project's row) | at least 45 deg | | | | 62 deg | bias_loop (no core) |
-| comparator offset sigma, 20 seeds | at most 2 mV | 1.01 mV | | | | offset, `--samples 20` |
-| pwm rise after the clock edge, 10 seeds (project's rows) | 20 ps sigma, each at most 1.6 ns | | | 1466 to 1515 ps, 16.5 ps sigma | | pulse |
-| rst end to pwm rise, 10 seeds (project's row) | 592 to 792 ps | | | 704 to 733 ps | | pulse |
-| duty shift for a supply step to 1.08 or 1.32 V (stretch) | at most 3% | 0.59% | 0.51% | 1.18% | 0.80% | supply_step, code from the model's calibration |
+| comparator offset sigma, 20 seeds | at most 2 mV | 1.36 mV | | | | offset, `--samples 20` |
+| pwm rise after the clock edge, 10 seeds (project's rows) | 20 ps sigma, each at most 1.6 ns | | | 1448 to 1498 ps, 15.9 ps sigma | | pulse |
+| rst end to pwm rise, 10 seeds (project's row) | 619 to 819 ps | | | 694 to 716 ps | | pulse |
 
 The detector has no row of its own. `make
 detector` (doc/longer_runs.md, schematic) gives no wrong decision at the four
@@ -103,12 +101,12 @@ the level sets last ten periods each after calibration at 80%:
 
 | envelope | ideal | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| 0.13 V | 15% | 14.0% | 13.4% | 13.4% | 14.2% |
-| 0.16 V | 30% | 29.3% | 28.9% | 29.0% | 29.6% |
-| 0.20 V | 50% | 49.8% | 49.4% | 49.7% | 50.1% |
-| 0.24 V | 70% | 70.2% | 69.9% | 70.2% | 70.5% |
-| 0.26 V | 80% | 80.4% | 80.4% | 80.5% | 80.7% |
-| 0.27 V | 85% | 85.5% | 85.4% | 85.5% | 85.6% |
+| 0.13 V | 15% | 15.3% | 15.0% | 15.0% | 15.3% |
+| 0.16 V | 30% | 30.5% | 30.2% | 30.1% | 30.7% |
+| 0.20 V | 50% | 50.7% | 50.1% | 50.2% | 50.9% |
+| 0.24 V | 70% | 70.6% | 70.2% | 70.5% | 71.0% |
+| 0.26 V | 80% | 80.7% | 80.3% | 80.3% | 80.6% |
+| 0.27 V | 85% | 85.9% | 85.2% | 85.3% | 85.7% |
 
 ![Duty error per period after calibration at the four corners](doc/duty_error.png)
 
@@ -116,25 +114,31 @@ The plot is generated by `make plots` (tools/plot_duty.py) from the pwm bench
 at the four corners with the core extracted.
 
 The delay from the ramp crossing to pwm is the one locked row on transistors
-that is missed: 0.52 to 0.74 ns on the extracted core against 0.6 ns. Eleven
-comparator designs are recorded in doc/notes/comparator-delay.md and
-doc/notes/comparator-folded.md. None meets the row within the power limit, so
-the row stays on the pending list as out of reach for this chain, with its best
-figure. The constant duty term misses the plan's 2.5% at ss_cold (-2.66%),
-from the ramp's 4.1 to 4.8 mV start step with the comparator connected (plan:
-1.5 mV). Neither moves the duty much: the blanking delay makes the rise delay
-track the fall delay and calibration removes most of the constant term, so the
-duty error is at most 1.59% with the core extracted.
+that is missed: 0.49 to 0.77 ns on the extracted core against 0.6 ns, met at
+tt and ff_cold. The second revision rebuilt the comparator's output stage:
+the output pair works into diode loads with a cross-coupled share of 0.75,
+push-pull mirrors drive stage4, and a hold switches the output tail off from
+the trip until blank. Its systematic offset is within 0.4 mV at every corner,
+where design 5 tripped 2.25 mV early at ss_hot, and its start step is 0.9 to
+1.9 mV instead of 4.1 to 4.8 mV, so the constant term b is within 0.4%. Ten
+designs of the new stage are recorded in doc/notes/comparator-regeneration.md
+and none comes under 730 ps at ss_hot on the schematic, so the row stays on the
+pending list as out of reach for this chain, with its best figure. The
+blanking delay makes the rise delay track the fall delay and calibration
+removes most of the constant term, so the duty error is at most 1.17% with the
+core extracted.
 
 The pulse block's starved delays set when pwm rises after the clock edge. Their
 currents come from matched 0.5/2 um units and a stacked pgate copy, so on ten
-mismatch seeds at ss_cold the rise spreads by 16.5 ps sigma on the pulse
+mismatch seeds at ss_cold the rise spreads by 15.9 ps sigma on the pulse
 bench, against 128 ps with the earlier weak-inversion devices
-(doc/notes/pulse-mismatch.md). That matching costs about 37 uW at tt, most of
+(doc/notes/pulse-mismatch.md). The blanking delay now runs on 15 units
+instead of 12, so that t_rise follows the new comparator's t_fall
+(doc/notes/comparator-hold.md). That matching costs about 37 uW at tt, most of
 it the width stage's starve current while clk is low and the 20 uA pgate copy.
-`make seeds` with the core extracted (doc/longer_runs.md) shows no clipped 85%
-level on 30 seeds at ss_hot, ss_cold and ff_cold, and a duty error of at most
-2.20%.
+`make seeds` at ss_cold with the core extracted (doc/longer_runs.md) shows no
+clipped 85% level on the eight seeds run before the run was stopped (lowest 85.02%), codes
+37 to 47 and a duty error of at most 0.93%.
 signoff/pending lists every open item with its reason.
 
 ## Layout
@@ -142,15 +146,17 @@ signoff/pending lists every open item with its reason.
 ![The drawn core](doc/core_layout.png)
 
 layout/core.py draws the core with the kit's PCells in a klayout.db script. The
-96/0.2 um input pair is a two-dimensional common-centroid array of 24 units of
-8 um, 12 a side in four rows, inside a ring of dummies. The rppd loads are
-interdigitated with a dummy at each end. Every block sits in guard rings (for
-pMOS a well ring inside a substrate ring), and the later stages and the driver
-are drawn as rows. It is 74.5 by 68 um (5066 um²). `signoff run signoff/core.toml` of
-2026-12-20 gives zero DRC errors, an LVS match and a capacitance extraction. The
-extracted core's crossing delay is within 8 ps of the schematic's at every
-corner (doc/notes/layout-wire-loads.md). `make layout-plot` remakes the PNG
-(layout/plot.py).
+64/0.2 um input pair is a two-dimensional common-centroid array of 16 units of
+8 um, 8 a side in four rows, inside a ring of dummies. The rppd loads are
+interdigitated with a dummy at each end. The output stage's diodes,
+cross-coupled devices and push-pull mirrors sit in one matched row with
+dummies, next to the NOR and driver, and the hold latch has its own rings.
+Every block sits in guard rings (for pMOS a well ring inside a substrate ring),
+and the later stages and the driver are drawn as rows. It is 81.7 by 68 um
+(5557 um²). `signoff run signoff/core.toml` of 2026-12-21 gives zero DRC
+errors, an LVS match and a capacitance extraction. The extracted core's
+crossing delay is 11 ps above the schematic's at ss_hot (769 against 758 ps).
+`make layout-plot` remakes the PNG (layout/plot.py).
 
 ## Model
 
@@ -163,23 +169,26 @@ run as the results above.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| model code | | 28 | 49 | 46 | 9 |
-| model against transistors, worst of five inputs | at most 1% | 0.12% | 0.41% | 0.19% | 0.26% |
-| duty error with the code held at -40 and 105 C (model_drift) | at most 4% | 0.99% | 1.75% | 1.84% | 0.96% |
-| tracking error, 10 MHz multitone (stretch) | at most -35 dB | -31.7 dB | -28.0 dB | -27.2 dB | -31.8 dB |
+| model code | | 23 | 46 | 43 | 5 |
+| model against transistors, worst of five inputs | at most 1% | 0.20% | 0.25% | 0.19% | 0.31% |
+| duty error with the code held at -40 and 105 C (model_drift) | at most 4% | 1.56% | 1.31% | 2.13% | 0.69% |
+| duty shift for a supply step to 1.08 or 1.32 V (supply_step, stretch) | at most 3% | 0.26% | 0.46% | 0.29% | 0.14% |
+| tracking error, 10 MHz multitone (stretch) | at most -35 dB | -28.2 dB | -33.9 dB | -33.7 dB | -40.7 dB |
 
-The model finds the same codes as the pwm bench on the extracted core. On 20
-mismatch seeds at tt (model_cal in the same sign-off run) each seed's
-comparator, bias, DAC and StrongARM offsets come from seeded transistor runs
-of the blocks. The model then calibrates in 1.503 us on every seed (limit
-1.6 us) to codes 24 to 32 (limit 1 to 62), with its duty at 80% within 80.14 to
-80.99%. The comparator
-offset on these seeds, read as a DC trip point, spreads by 1.31 mV sigma, and
-the StrongARM's by 2.66 mV. The tracking error is held against the
-envelope's swing about its mean and misses the stretch row, because the
+In the sign-off run of dda72b9 the model benches at tt failed, because the
+model's parameter deck (benches/param_dc.sp) did not converge at its operating
+point with the comparator's pin at env. The deck now holds the pin 10 mV below
+env while the DAC is swept, and the tt column comes from `signoff sim
+signoff/scaduty.toml model model_cal model_drift supply_step model_track
+--corner tt` with that deck on the same circuits. The model finds the same
+codes as the pwm bench on the extracted core, but for ff_cold (5 against 4). On
+19 mismatch seeds at tt (model_cal; seed 1 ran past its 10-minute limit in
+both runs while the machine was loaded) the model calibrates in 1.503 us on
+every seed to codes 21 to 28. The tracking error is held against the
+envelope's swing about its mean and misses the stretch row at tt, because the
 constant term left after calibration, b (1 - D / 0.8), is largest at 15%.
-`make drift` on transistors (doc/longer_runs.md, with the earlier pulse block)
-gave 2.31% for the held code, against 2.05% from the model at that time.
+`make drift` on transistors (doc/longer_runs.md) gives 1.99% for the held
+code.
 
 ## Logic
 

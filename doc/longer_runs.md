@@ -14,24 +14,25 @@ target with its own configuration in sweeps/, which CI never reads.
 | `make crossed` | sweeps/crossed.toml | bias_loop, edges, offset, detector | 32 | 9 min on 5 cores |
 | `make detector` | sweeps/detector.toml | detector, detector_offset | 28 | 12 min on 2 cores |
 | `make vbot` | sweeps/vbot.toml | pwm, core extracted | 8 | 29 min on 4 cores |
+| `make env` | sweeps/env.toml | pwm, core extracted | 12 | 92 min on 2 cores |
 
 Every target reads the block netlists from `SPICE` (default spice/), writes
 under `RUNS` (default build/runs) and runs `JOBS` simulations side by side
 (default 3). It ends with a table of the figures of every run, and signoff
 prints its own verdict on the rows of the configuration.
 
-The seeds and crossed-corner figures below were made on 2026-12-21 on a clean
-clone of commit e7bc450, with the pulse block's matched starve units
-(doc/notes/pulse-mismatch.md). Its circuits are those committed with this
-document. The other figures were made on 2026-12-20
-with the pulse block before that change, and were not repeated. All
-of them have design 5 of the comparator, each target run as `make TARGET
-RUNS=build/final` with the JOBS given in the table above. Except in `make
-seeds` and `make vbot` the core is simulated from its schematic here. Its extraction differs from that schematic by less than 10 ps in the
-crossing delay (doc/notes/layout-wire-loads.md). The whole-circuit testbenches
-ran at a relative tolerance of 1e-4 for these figures. They have since moved
-to 1e-3, which moves the duty by less than 0.1%
-(doc/notes/whole-circuit-tolerance.md), and the longer runs were not repeated.
+The drift and crossed-corner figures below were made on 2026-12-21 with the
+circuits of commit dda72b9, which has the comparator's second output stage
+(doc/notes/comparator-regeneration.md), and so were parts of the seeds, vbot
+and env targets, as each section says. The startup and detector figures were
+made with design 5 of the comparator on 2026-12-20 and were not repeated.
+Except in the seeds, vbot and env runs the core is simulated from its
+schematic here. With the second output stage its extraction is 11 ps slower
+than the schematic in the crossing delay at ss_hot. The design-5 figures of
+the whole-circuit testbenches ran at a relative tolerance of 1e-4. The decks
+have since moved to 1e-3, which moves the duty by less than 0.1%
+(doc/notes/whole-circuit-tolerance.md), and the runs of dda72b9 use the decks
+as committed.
 
 ## Temperature drift after calibration
 
@@ -51,14 +52,16 @@ and `make drift` was not run again.
 
 | calibrated at | code | run at | duty error | 15% | 30% | 50% | 70% | 80% | 85% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold | 46 | ss_cold | 1.98% | 13.04 | 28.70 | 49.63 | 70.34 | 80.58 | 85.33 |
-| ss_cold | 46 | ss_hot | 2.25% | 13.66 | 29.50 | 50.57 | 71.64 | 82.25 | 86.28 |
-| ss_hot | 49 | ss_hot | 1.69% | 13.32 | 28.84 | 49.46 | 70.08 | 80.45 | 85.37 |
-| ss_hot | 49 | ss_cold | 2.31% | 12.69 | 28.03 | 48.50 | 68.79 | 78.81 | 83.87 |
+| ss_cold | 43 | ss_cold | 0.64% | 14.88 | 30.08 | 50.37 | 70.60 | 80.47 | 85.37 |
+| ss_cold | 43 | ss_hot | 1.99% | 15.04 | 30.59 | 51.24 | 71.75 | 81.98 | 86.58 |
+| ss_hot | 46 | ss_hot | 0.32% | 14.68 | 29.85 | 50.13 | 70.22 | 80.21 | 85.18 |
+| ss_hot | 46 | ss_cold | 1.43% | 14.55 | 29.34 | 49.23 | 68.99 | 78.73 | 83.60 |
 
-The level columns are mean duties in percent. The worst duty error with the
-code held at the other end is 2.31%, at ss_cold with the code found at 105 C,
-against the 4% limit. No run had a bad pulse.
+These come from `make drift RUNS=/tmp/w14/longer JOBS=2` on commit dda72b9's
+circuits, 2026-12-21. The level columns are mean duties in percent. The worst
+duty error with the code held at the other end is 1.99%, at ss_hot with the
+code found at -40 C, against the 4% limit. No run had a bad pulse. With design
+5 of the comparator the same run gave 2.31%.
 
 The plan expected the worst error at 85% with the code found at -40 C. In that
 case the 85% pulses at ss_hot are ended by the next blank. The held_code
@@ -67,12 +70,12 @@ level and the latest pwm fall after the next blank has risen.
 
 | run | fall_delay_70_ps | fall_delay_80_ps | fall_delay_85_ps | fall_after_blank_ps |
 | --- | --- | --- | --- | --- |
-| code 46 at ss_hot | 739.7 | 741.9 | 638.3 | 217.0 |
-| code 49 at ss_cold | 685.1 | 687.9 | 691.2 | 55.4 |
+| code 43 at ss_hot | 756.4 | 763.0 | 713.7 | 222.6 |
+| code 46 at ss_cold | 709.4 | 710.2 | 711.9 | 6.5 |
 
 With the code found at -40 C the ramp reaches the 85% envelope just before the
-clock edge, and the next blank ends the pulse about 100 ps before the
-comparator would. That takes about 1.4% of duty off the 85% level. A model
+clock edge, and the next blank ends the pulse about 50 ps before the
+comparator would. The 85% level still reads 86.58%, above its ideal. A model
 that takes the duty from the ramp alone will not show this cut.
 
 ## Trim range and pulse timing on mismatch seeds
@@ -83,6 +86,26 @@ and at ss_cold, where the pulse block's starved delays spread most. The code
 must stay at least 3 from each end (3 to 60), and the duty error within 4% on
 every seed. The rise is the mean delay from the rising clock edge to the pwm
 rise over the periods judged after calibration.
+
+With the second output stage only ss_cold was run, as `signoff sim
+sweeps/seeds.toml pwm --corner ss_cold -j 2 -D spice=spice` on commit
+dda72b9's circuits, core extracted, 2026-12-21. The run was stopped after eight of the ten
+seeds, to free the machine for the final check, and the table holds those. Codes lie between 37 and
+47, every duty error is within 0.93%, no seed had a bad pulse, and no 85%
+level is clipped (the lowest reads 85.02%).
+
+| seed | code | duty error | 15% | 85% | rise after the edge |
+| --- | --- | --- | --- | --- | --- |
+| 1 | 47 | 0.291% | 15.17% | 85.02% | 1525 ps |
+| 2 | 37 | 0.437% | 14.84% | 85.39% | 1477 ps |
+| 3 | 41 | 0.930% | 14.31% | 85.83% | 1492 ps |
+| 4 | 40 | 0.642% | 14.44% | 85.57% | 1514 ps |
+| 5 | 43 | 0.402% | 14.86% | 85.33% | 1529 ps |
+| 6 | 41 | 0.649% | 14.43% | 85.38% | 1497 ps |
+| 7 | 42 | 0.488% | 14.95% | 85.41% | 1495 ps |
+| 8 | 40 | 0.690% | 15.18% | 85.56% | 1497 ps |
+
+The table below is the earlier run with design 5 of the comparator.
 
 These figures come from `make seeds RUNS=build/final JOBS=7` on a clean clone
 of commit e7bc450, which moved the pulse block to matched starve units
@@ -189,14 +212,14 @@ Pulse, ramp and core (edges): crossing delay at most 600 ps, skew at most
 
 | crossing | delay_max_ps | delay_skew_ps | edge_max_ps | start_step_mv | constant_term_pct | cut_pulses | trim code |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_1v32_cold | 607.6 missed | 39.2 | 97.1 | 3.69 | -2.09 | 0 | 54 |
-| ff_1v08_hot | 600.3 missed | 67.4 | 107.6 | 6.66 | -2.55 missed | 0 | 9 |
-| sf | 613.9 missed | 47.4 | 98.0 | 5.01 | -1.91 | 0 | 32 |
-| fs | 619.6 missed | 20.6 | 112.4 | 5.06 | -2.30 | 0 | 30 |
-| tt_res_bcs_cap_bcs | 588.3 | 33.0 | 105.0 | 5.31 | -2.30 | 0 | 8 |
-| tt_res_wcs_cap_wcs | 643.7 missed | 33.8 | 105.0 | 4.71 | -1.92 | 0 | 56 |
-| tt_res_bcs_cap_wcs | 587.8 | 32.8 | 105.1 | 4.42 | -1.81 | 0 | 26 |
-| tt_res_wcs_cap_bcs | 645.2 missed | 35.0 | 105.0 | 5.64 | -2.42 | 0 | 33 |
+| ss_1v32_cold | 590.7 | 14.3 | 97.6 | 1.06 | -0.74 | 0 | 48 |
+| ff_1v08_hot | 590.9 | 79.1 | 108.0 | 2.52 | 0.26 | 0 | 5 |
+| sf | 596.4 | 59.9 | 98.5 | 1.17 | 0.53 | 0 | 27 |
+| fs | 599.8 | 32.0 | 112.9 | 1.89 | -0.72 | 0 | 25 |
+| tt_res_bcs_cap_bcs | 576.3 | 47.6 | 105.7 | 1.75 | -0.41 | 0 | 4 |
+| tt_res_wcs_cap_wcs | 619.6 missed | 44.1 | 105.6 | 1.27 | -0.16 | 0 | 49 |
+| tt_res_bcs_cap_wcs | 575.9 | 47.3 | 105.7 | 1.10 | 0.31 | 0 | 22 |
+| tt_res_wcs_cap_bcs | 620.1 missed | 44.3 | 105.6 | 1.97 | -0.57 | 0 | 27 |
 
 The trim code is the edges testbench's own, set for 28 mV/ns.
 
@@ -206,40 +229,47 @@ is the comparator's delay on the 200 ns triangle.
 
 | crossing | offset_mv | trip_spread_mv |
 | --- | --- | --- |
-| ss_1v32_cold | -0.60 | 0.75 |
-| ff_1v08_hot | -1.92 | 0.76 |
-| sf | -1.24 | 0.77 |
-| fs | -0.99 | 0.79 |
-| tt_res_bcs_cap_bcs | -1.40 | 0.78 |
-| tt_res_wcs_cap_wcs | -0.86 | 0.77 |
-| tt_res_bcs_cap_wcs | -1.40 | 0.78 |
-| tt_res_wcs_cap_bcs | -0.86 | 0.77 |
+| ss_1v32_cold | 0.02 | 0.60 |
+| ff_1v08_hot | -0.40 | 0.66 |
+| sf | -0.04 | 0.67 |
+| fs | -0.04 | 0.64 |
+| tt_res_bcs_cap_bcs | -0.01 | 0.66 |
+| tt_res_wcs_cap_wcs | -0.06 | 0.64 |
+| tt_res_bcs_cap_wcs | -0.01 | 0.66 |
+| tt_res_wcs_cap_bcs | -0.06 | 0.64 |
 
 Detector (detector): no wrong decision. The plan's targets, 3% residual and
 1 mV ripple, are printed but gate nothing.
 
 | crossing | decision_errors | residual_pct | ripple_mv | margin_mv | decide_ns |
 | --- | --- | --- | --- | --- | --- |
-| ss_1v32_cold | 0 | 1.99 | 0.89 | 9.61 | 0.66 |
-| ff_1v08_hot | 0 | 0.34 | 1.49 above target | 10.21 | 0.87 |
-| sf | 0 | 0.82 | 1.16 above target | 9.73 | 0.76 |
-| fs | 0 | 0.82 | 1.16 above target | 9.78 | 0.75 |
-| tt_res_bcs_cap_bcs | 0 | 0.23 | 1.75 above target | 10.77 | 0.74 |
-| tt_res_wcs_cap_wcs | 0 | 1.99 | 0.79 | 8.81 | 0.76 |
-| tt_res_bcs_cap_wcs | 0 | 0.69 | 1.28 above target | 9.97 | 0.75 |
-| tt_res_wcs_cap_bcs | 0 | 0.88 | 1.08 above target | 10.36 | 0.75 |
+| ss_1v32_cold | 0 | 1.98 | 0.90 | 9.69 | 0.66 |
+| ff_1v08_hot | 0 | 0.35 | 1.50 above target | 9.97 | 0.87 |
+| sf | 0 | 0.80 | 1.16 above target | 10.47 | 0.76 |
+| fs | 0 | 0.81 | 1.15 above target | 10.37 | 0.75 |
+| tt_res_bcs_cap_bcs | 0 | 0.22 | 1.74 above target | 11.13 | 0.75 |
+| tt_res_wcs_cap_wcs | 0 | 1.99 | 0.79 | 8.73 | 0.76 |
+| tt_res_bcs_cap_wcs | 0 | 0.67 | 1.28 above target | 10.66 | 0.75 |
+| tt_res_wcs_cap_bcs | 0 | 0.88 | 1.08 above target | 10.27 | 0.75 |
 
-Bias, pulse, ramp and detector keep their rows at every crossing. Core misses
-the crossing delay at six crossings, as at the locked corners, and the worst
-case is tt with res wcs and cap bcs (645.2 ps), which no locked corner covers.
-The constant term misses only at ff 1.08 V 105 C (-2.55%). Before the pulse
-block moved to matched starve units it missed at seven crossings (-2.56 to
--3.17%, doc/notes/core-crossed-corners.md), because the ramp's start step was
-larger. Both misses stay on the pending list. A row of the project's configuration cannot choose its
-own passive corner, so that case is listed on the pending list (crossed_core).
-The bias loop's lowest phase margin (61.6 deg) and DC gain (37.1 dB) are at ff
-1.08 V 105 C, below every locked corner (67.3 deg at ss_hot), so that crossing
-is now a row of the project's configuration (bias_stability_fast_hot).
+Bias, pulse, ramp and detector keep their rows at every crossing. These figures
+come from `make crossed RUNS=/tmp/w14/longer JOBS=3` on commit dda72b9's
+circuits (schematic, 2026-12-21). Core misses only the crossing delay, at the
+two crossings with res wcs and typical MOS (620.1 ps worst, with cap bcs),
+which no locked corner covers. With design 5 it missed the crossing delay at
+six crossings and the constant term at ff 1.08 V 105 C (-2.55%). The constant
+term now lies within -0.74 to +0.53% at every crossing, and the comparator's
+static offset within -0.40 to +0.02 mV. A row of the project's configuration
+cannot choose its own passive corner, so the crossing-delay case is listed on
+the pending list (crossed_core). The bias loop's lowest phase margin (61.6
+deg) and DC gain (37.1 dB) are at ff 1.08 V 105 C, below every locked corner
+(67.3 deg at ss_hot), so that crossing is a row of the project's configuration
+(bias_stability_fast_hot).
+
+The detector testbench now pulses blank for 0.3 ns as each period starts,
+because the comparator holds each trip until blank
+(doc/notes/comparator-hold.md). Its crossed-corner figures above are from that
+testbench. The table below was made before that change.
 
 ## Detector testbench
 
@@ -270,27 +300,48 @@ smallest margin on the seeds is 9.76 mV, five times the offset sigma.
 
 ## Source impedance of vbot
 
-The pwm testbench feeds vbot through 20 ohm. `make vbot RUNS=build/final
-JOBS=4` (2026-12-20) runs it at the four locked corners with 100 and 200 ohm
-instead, with the core extracted and the whole-circuit decks at a relative
-tolerance of 1e-3. vbot_sink_ua is the mean current into vbot over the duty
-sweep.
+The pwm testbench feeds vbot through 20 ohm. `make vbot` runs it at the four
+locked corners with 100 and 200 ohm instead, with the core extracted. On commit
+dda72b9's circuits only the 100 ohm corners were run (`signoff sim
+sweeps/vbot.toml pwm --corner tt_100ohm,ss_hot_100ohm,ss_cold_100ohm,ff_cold_100ohm
+-j 2`, 2026-12-21).
 
-| run | duty_error_pct | bad_pulses | cal_code | vbot_sink_ua |
-| --- | --- | --- | --- | --- |
-| tt, 100 ohm | 0.96 | 0 | 23 | 35.55 |
-| ss_hot, 100 ohm | 2.14 | 0 | 43 | 37.42 |
-| ss_cold, 100 ohm | 2.58 | 0 | 40 | 37.51 |
-| ff_cold, 100 ohm | 0.74 | 0 | 5 | 33.45 |
-| tt, 200 ohm | 2.96 | 0 | 15 | 34.21 |
-| ss_hot, 200 ohm | 4.10 missed | 0 | 34 | 36.21 |
-| ss_cold, 200 ohm | 4.66 missed | 0 | 31 | 36.19 |
-| ff_cold, 200 ohm | 2.51 | 0 | 0 at the end | 32.78 |
+| run | duty_error_pct | bad_pulses | cal_code |
+| --- | --- | --- | --- |
+| tt, 100 ohm | 0.95 | 0 | 20 |
+| ss_hot, 100 ohm | 0.98 | 0 | 40 |
+| ss_cold, 100 ohm | 0.70 | 0 | 38 |
+| ff_cold, 100 ohm | 1.09 | 0 | 3 |
 
-With 20 ohm the worst duty error is 1.74% (ss_cold). vbot rises by the sink
-current times the source resistance, 3.5 mV at 100 ohm. That raises the bias
-current (vbot over the bias resistor), which lowers the codes, and it lifts the
-ramp's bottom against the envelope, which calibration removes only at 80%. With 100 ohm every corner
-holds (worst 2.58% at ss_cold), and with 200 ohm the slow corners miss 4% and
-ff_cold ends at code 0. The source impedance of vbot must therefore stay at or
-below 100 ohm.
+With design 5 (2026-12-20) the same target gave at most 2.58% at 100 ohm, and
+at 200 ohm 4.10% at ss_hot, 4.66% at ss_cold and code 0 at ff_cold. vbot rises
+by the sink current times the source resistance, 3.5 mV at 100 ohm. That
+raises the bias current (vbot over the bias resistor), which lowers the codes,
+and it lifts the ramp's bottom against the envelope, which calibration removes
+only at 80%. The source impedance of vbot must stay at or below 100 ohm.
+
+## Source impedance of env
+
+The pwm testbench feeds env through 100 ohm. `make env` runs it at the four
+locked corners with 600, 800 and 1000 ohm instead, with the core extracted.
+
+With design 5 (commit 8269fee, `make env RUNS=/tmp/wB/runs JOBS=2`, 92
+minutes, 2026-12-21) every corner held at 800 ohm (worst 2.99% at ss_hot), and
+at 1 kohm ss_hot missed with 4.06%. In every run the worst level was 15%,
+which read low.
+
+On commit dda72b9's circuits only the 800 ohm corners were run (`signoff sim
+sweeps/env.toml pwm --corner tt_800ohm,ss_hot_800ohm,ss_cold_800ohm,ff_cold_800ohm
+-j 2`), and the two slow corners again at 2 kohm (`--corner
+ss_hot_1000ohm,ss_cold_1000ohm --at renv=2000`), 2026-12-21.
+
+| run | duty_error_pct | bad_pulses | cal_code | 15% | 85% |
+| --- | --- | --- | --- | --- | --- |
+| tt, 800 ohm | 0.72 | 0 | 24 | 15.44 | 85.24 |
+| ss_hot, 800 ohm | 0.65 | 0 | 46 | 14.95 | 85.61 |
+| ss_cold, 800 ohm | 0.75 | 0 | 43 | 15.18 | 85.65 |
+| ff_cold, 800 ohm | 0.54 | 0 | 5 | 15.08 | 85.04 |
+
+The 2 kohm runs were stopped before they finished, to free the machine for
+the final check, so the largest env source impedance that holds at every
+corner is known only to be at least 800 ohm.

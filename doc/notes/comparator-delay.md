@@ -2,7 +2,9 @@
 
 ## Design
 
-The comparator is design 5 of the table below. Three pMOS pairs drive rppd
+This note covers the first revision. Design 5 of the table below was the
+comparator until the second revision replaced its output pair, mirror and
+input pair (doc/notes/comparator-regeneration.md). In design 5 three pMOS pairs drive rppd
 loads, an output pair drives an nMOS mirror (stage4), and the blanking NOR
 drives stop. Two inverters drive the 0.5 pF gate. Each resistor-loaded stage
 keeps its output common mode near 0.28 V so that the next pMOS pair keeps its

@@ -51,6 +51,24 @@ with the input pair at 64/0.2 um unless noted.
 | F3 | F2 with blank also clearing hold directly | +0.70 / +0.45 mV | 748 / 691 ps | 0.76 / 0.37 mV | 1.572 mA |
 | final | F3 with a trickle tail of a few uA, out4e emptied while held, mirrors at twice the diode, NOR nMOS 10 um, blanking delay on 15 units | +0.35 / +0.35 mV | 748 / 698 ps | 0.76 / 0.40 mV | 1.546 mA |
 
+Stage times of the final row, offset-free, after the ramp crosses env plus the
+static offset (same testbench, schematic):
+
+| node | ss_hot | ss_cold |
+| --- | --- | --- |
+| first stage differential zero | 118 ps | 115 ps |
+| second stage | 194 ps | 187 ps |
+| third stage (last linear zero) | 274 ps | 276 ps |
+| out4e - out4r zero | 347 ps | 353 ps |
+| stage4 at mid-rail | 522 ps | 490 ps |
+| stop at mid-rail | 612 ps | 573 ps |
+| pwm at mid-rail | 736 ps | 687 ps |
+| raw, from the crossing itself | 748 ps | 698 ps |
+
+Against the revision's budget at ss_hot, the preamplifier meets its 300 ps, the
+output stage takes 248 ps to stage4 at mid-rail against 80 ps, the NOR 90 ps
+against 60 ps and the driver 124 ps against 110 ps.
+
 The cross-coupled share raises the gain at out4r/out4e without hysteresis, and
 stage4 then balances where the output pair does, not at the NOR's threshold.
 That is what removes design 5's early trip. It does not raise the gain-bandwidth
