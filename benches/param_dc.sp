@@ -27,10 +27,10 @@ vstrobe strobe 0 0
 
 vramp ramp 0 0.2
 venv env 0 0.2
-* The comparator's pin sits 10 mV below env while the DAC is swept. With the
-* pin at env the operating point did not converge at tt, because the output
-* stage is at its balance there.
-vinput input 0 0.19
+* The comparator's pin sits 50 mV below env while the DAC is swept. With the
+* pin at env, or 10 mV below it with one DAC fault applied, the operating point
+* did not converge at tt, because the output stage is near its balance there.
+vinput input 0 0.15
 .csparam supply={vdd}
 
 * TRIM

@@ -177,10 +177,11 @@ run as the results above.
 
 In the sign-off run of dda72b9 the model benches at tt failed, because the
 model's parameter deck (benches/param_dc.sp) did not converge at its operating
-point with the comparator's pin at env. The deck now holds the pin 10 mV below
+point with the comparator's pin at env. The deck now holds the pin 50 mV below
 env while the DAC is swept, and the tt column comes from `signoff sim
 signoff/scaduty.toml model model_cal model_drift supply_step model_track
---corner tt` with that deck on the same circuits. The model finds the same
+--corner tt` with the pin 10 mV below env on the same circuits. The final
+position, 50 mV below, gives the same DAC currents to within 1e-8. The model finds the same
 codes as the pwm bench on the extracted core, but for ff_cold (5 against 4). On
 19 mismatch seeds at tt (model_cal; seed 1 ran past its 10-minute limit in
 both runs while the machine was loaded) the model calibrates in 1.503 us on
