@@ -95,3 +95,17 @@ wire loads of the schematic overstate it by 19 to 28 ps. A new chain should be
 sized on the schematic without extra wire loads, or with loads set from the
 table above and pre_layout=0 on its devices, and then checked on its
 extraction.
+
+## Second output stage, first drawing
+
+The first drawing of the second revision's output stage (2026-12-21) put
+xpd4/xpu4 in the tail row and the hold latch beside it. Its extraction was
+30 ps slower than the schematic at ss_hot (788 against 758 ps), and the edges
+testbench counted four cut pulses at 85% at ss_hot and at ss_cold, because the
+fall then came after the next blank (`signoff run signoff/core.toml`). A
+schematic run with wire capacitors added one at a time put the cost on stage4
+(7.5 fF, 23 ps), out4e (5.3 fF, 10 ps), out4r (5.2 fF, 7 ps) and stop
+(12.7 fF, 8 ps). The fix moved xpd4/xpu4 over xo4r next to the NOR, gave the
+hold latch its own block below the NOR, and drew the timed nets at 0.2 um.
+stage4 fell to 3.4 fF and stop to 8.9 fF, and the extraction came to 769 ps at
+ss_hot, 11 ps above the schematic, with no cut pulse at any corner.
