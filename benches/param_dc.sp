@@ -24,6 +24,13 @@ xdetector vdd 0 pwm hold strobe high detector
 cgate pwm 0 0.5p
 vhold hold 0 {vdd}
 vstrobe strobe 0 0
+* The detector's resistor chains leave the first Newton steps singular, and at
+* tt -40 C with one DAC fault applied no operating point was found. Its held
+* nodes therefore start at the reference, where hold ties them.
+.nodeset v(xdetector.filt1)={0.8*vdd} v(xdetector.filt2)={0.8*vdd}
+.nodeset v(xdetector.r2n1)={0.8*vdd} v(xdetector.r2n2)={0.8*vdd} v(xdetector.r2n3)={0.8*vdd}
+.nodeset v(xdetector.r2n4)={0.8*vdd} v(xdetector.r2n5)={0.8*vdd} v(xdetector.r2n6)={0.8*vdd}
+.nodeset v(xdetector.r2n7)={0.8*vdd}
 
 vramp ramp 0 0.2
 venv env 0 0.2
@@ -31,7 +38,6 @@ venv env 0 0.2
 * pin at env, or 10 mV below it with one DAC fault applied, the operating point
 * did not converge at tt, because the output stage is near its balance there.
 vinput input 0 0.15
-.csparam supply={vdd}
 
 * TRIM
 * One source walks the code through 0 1 3 7 15 31 63, each bit rising in
@@ -55,14 +61,12 @@ dc vsweep 0 6 0.25
 wrdata param_dc_dac.dat v(sweep) i(vramp)
 
 * COMPARATOR TRIP POINT
-* pwm falls as the ramp pin passes env at 0.2 V. The whole swing of pwm lies
-* within one step of a coarse sweep, so a fine sweep follows around it.
-dc vinput 0.185 0.215 0.1m
-let half = supply/2
-meas dc coarse when v(pwm)=$&half fall=1
-let fine_from = coarse - 0.1m
-let fine_to = coarse + 0.1m
-dc vinput $&fine_from $&fine_to 2u
+* pwm falls as the ramp pin passes env at 0.2 V. Once stop is low, the hold's
+* latch has two states, and a fresh operating point next to the trip did not
+* converge. One sweep from well below the trip is used instead. The whole swing
+* of pwm lies within a few microvolts, so a 20 uV step places the trip to
+* within 10 uV.
+dc vinput 0.185 0.215 20u
 wrdata param_dc_trip.dat v(input) v(env) v(pwm) v(vdd)
 .endc
 .end
