@@ -40,13 +40,13 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, and each log is
-# printed as its run ends. Each takes half as many jobs again as there are
-# cores, because signoff shares its jobs among the planted faults, and on eight
-# cores twelve let each fault's four corners start together. Every bench runs
+# printed as its run ends. Each takes twice as many jobs as there are cores,
+# because signoff shares its jobs among the four planted faults, and on eight
+# cores sixteen let each fault's four corners start together. Every bench runs
 # one simulation at a time, so the pwm runs still finish well inside their
 # 30 minutes. The core's configuration, which ends long before the product's,
 # runs at a lower priority, so that its edges runs do not slow the pwm runs.
-CHECK_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+CHECK_JOBS ?= $(shell echo $$(( $$(nproc) * 2 )))
 CHECK_MAIN := signoff/scaduty.toml
 
 check: rtl layout test
