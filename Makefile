@@ -102,8 +102,9 @@ crossed: venv
 	exit $$status
 
 vbot: rtl layout
-	status=0; signoff sim sweeps/vbot.toml pwm -j $(JOBS) --out $(RUNS)/vbot || status=$$?; \
+	status=0; signoff sim sweeps/vbot.toml pwm edges -j $(JOBS) --out $(RUNS)/vbot || status=$$?; \
 	$(PYTHON) tools/figures.py $(RUNS)/vbot pwm duty_error_pct bad_pulses cal_code vbot_sink_ua || status=1; \
+	$(PYTHON) tools/figures.py $(RUNS)/vbot edges constant_term_pct delay_max_ps || status=1; \
 	exit $$status
 
 env: rtl layout

@@ -6,6 +6,7 @@ comparator and driver edges behind the real pulse and ramp blocks
 
 .param period=7.142857n
 .param first=2n
+.param rvbot=20
 * The 15% segment runs from the operating point, and its first six periods
 * settle. Edges 11 and 18 start the 50 and 85% segments, each seven periods
 * long.
@@ -21,7 +22,7 @@ comparator and driver edges behind the real pulse and ramp blocks
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 vvbot vbot_source 0 0.1
-rvbot vbot_source vbot 20
+rvbot vbot_source vbot {rvbot}
 
 * CLOCK
 vclk clk_source 0 pulse(0 {vdd} {first} 50p 50p {period/2-50p} {period})

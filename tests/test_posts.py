@@ -127,11 +127,45 @@ def test_no_crossing_fails():
         edges_post.period_figures(wave, 0.1e-9, PERIOD + 0.1e-9)
 
 
+def test_env_kick_and_its_settling():
+    wave = edges_wave(t_rise=0.6e-9, t_fall=0.7e-9)
+    time = wave["time"]
+    start, rst_end = PERIOD + 0.1e-9, PERIOD + 0.4e-9
+    dip = np.clip(1 - np.abs(time - rst_end) / 0.3e-9, 0, 1)
+    wave["v(env)"] = wave["v(env)"] - 12e-3 * dip
+    figures = edges_post.period_figures(wave, start, start + PERIOD)
+    assert figures["env_kick"] == pytest.approx(-12e-3, abs=0.2e-3)
+    assert figures["env_settled"] == pytest.approx(0.3e-9 * 11 / 12, abs=10e-12)
+
+
+def test_env_kick_upward_keeps_its_sign():
+    wave = edges_wave(t_rise=0.6e-9, t_fall=0.7e-9)
+    time = wave["time"]
+    start, rst_end = PERIOD + 0.1e-9, PERIOD + 0.4e-9
+    wave["v(env)"] = wave["v(env)"] + 5e-3 * np.clip(1 - np.abs(time - rst_end) / 0.2e-9, 0, 1)
+    figures = edges_post.period_figures(wave, start, start + PERIOD)
+    assert figures["env_kick"] == pytest.approx(5e-3, abs=0.1e-3)
+    assert figures["env_settled"] == pytest.approx(0.2e-9 * 4 / 5, abs=10e-12)
+
+
+def test_quiet_env_settles_before_rst_ends():
+    wave = edges_wave(t_rise=0.6e-9, t_fall=0.7e-9)
+    figures = edges_post.period_figures(wave, 0.1e-9, PERIOD + 0.1e-9)
+    assert figures["env_kick"] == pytest.approx(0.0)
+    assert figures["env_settled"] == pytest.approx(-0.3e-9)
+
+
+def test_env_kick_needs_samples():
+    time = np.arange(0, 1e-9, STEP)
+    with pytest.raises(MeasureError):
+        edges_post.env_kick(time, np.full_like(time, 0.2), 2e-9, 2.3e-9, 3e-9)
+
+
 def test_summary_picks_the_worst_in_both_orders():
     early = {"t_rise": 0.50e-9, "t_fall": 0.70e-9, "edge": 90e-12, "step": -3e-3, "slope": 28e6, "cut": False,
-             "constant": 0.012}
+             "constant": 0.012, "env_kick": -9e-3, "env_settled": 0.4e-9}
     late = {"t_rise": 0.65e-9, "t_fall": 0.60e-9, "edge": 120e-12, "step": 2e-3, "slope": 30e6, "cut": True,
-            "constant": -0.021}
+            "constant": -0.021, "env_kick": 6e-3, "env_settled": -0.1e-9}
     for figures in ([early, late], [late, early]):
         worst = edges_post.summary(figures)
         assert worst["delay_max_ps"] == pytest.approx(700)
@@ -142,3 +176,5 @@ def test_summary_picks_the_worst_in_both_orders():
         assert worst["constant_term_pct"] == pytest.approx(-2.1)
         assert worst["slope_mv_ns"] == pytest.approx(29)
         assert worst["cut_pulses"] == 1
+        assert worst["env_kick_mv"] == pytest.approx(-9)
+        assert worst["env_settled_ps"] == pytest.approx(400)

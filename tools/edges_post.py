@@ -11,6 +11,7 @@ WARM_UP = 30e-9       # s from the operating point, before the first period judg
 SETTLE = 2            # periods skipped after each envelope step
 FIT_FROM = 0.5e-9     # s after the end of rst
 FIT_TO = 3.0e-9
+ENV_BAND = 1e-3       # V, env counts as settled within this of its level at the period's start
 
 
 def period_figures(wave, start, end):
@@ -34,9 +35,23 @@ def period_figures(wave, start, end):
     if None in edges:
         raise MeasureError(f"a pwm edge does not reach 10 and 90% in the period at {start:.4g} s")
     step, slope = start_step(time, wave["v(ramp)"], wave["v(vbot)"], rst_end, FIT_FROM, FIT_TO)
+    kick, settled = env_kick(time, wave["v(env)"], start, rst_end, cross)
     t_rise, t_fall = rise - rst_end, fall - cross
     return {"t_rise": t_rise, "t_fall": t_fall, "edge": max(edges), "step": step, "slope": slope, "cut": cut,
-            "constant": constant_term(t_fall, t_rise, step, slope, end - start)}
+            "constant": constant_term(t_fall, t_rise, step, slope, end - start),
+            "env_kick": kick, "env_settled": settled}
+
+
+def env_kick(time, env, start, rst_end, cross):
+    """Largest signed move of env from its value at start, up to the crossing, and the time after rst_end
+    at which env last lies outside ENV_BAND of that value (negative if it settles before rst ends)."""
+    inside = (time >= start) & (time <= cross)
+    if not inside.any():
+        raise MeasureError(f"no samples of env between {start:.4g} and {cross:.4g} s")
+    moves = env[inside] - np.interp(start, time, env)
+    kick = moves[np.argmax(np.abs(moves))]
+    away = time[inside][np.abs(moves) > ENV_BAND]
+    return kick, (away[-1] if away.size else start) - rst_end
 
 
 def constant_term(t_fall, t_rise, step, slope, period):
@@ -52,6 +67,7 @@ def summary(figures):
     t_rise = np.array([f["t_rise"] for f in figures])
     steps = np.array([f["step"] for f in figures])
     constants = np.array([f["constant"] for f in figures])
+    kicks = np.array([f["env_kick"] for f in figures])
     return {
         "t_rise_ps": 1e12 * t_rise.max(),
         "delay_max_ps": 1e12 * t_fall.max(),
@@ -61,6 +77,8 @@ def summary(figures):
         "constant_term_pct": 1e2 * constants[np.argmax(np.abs(constants))],
         "slope_mv_ns": 1e-6 * np.mean([f["slope"] for f in figures]),
         "cut_pulses": int(sum(f["cut"] for f in figures)),
+        "env_kick_mv": 1e3 * kicks[np.argmax(np.abs(kicks))],
+        "env_settled_ps": 1e12 * max(f["env_settled"] for f in figures),
     }
 
 
