@@ -40,13 +40,15 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, and each log is
-# printed as its run ends. Each takes twice as many jobs as there are cores,
-# because signoff shares its jobs among the four planted faults, and on eight
-# cores sixteen let each fault's four corners start together. Every bench runs
-# one simulation at a time, so the pwm runs still finish well inside their
-# 30 minutes. The core's configuration, which ends long before the product's,
-# runs at a lower priority, so that its edges runs do not slow the pwm runs.
-CHECK_JOBS ?= $(shell echo $$(( $$(nproc) * 2 )))
+# printed as its run ends. Each takes half as many jobs again as there are
+# cores. signoff shares its jobs among the four planted faults, so on eight
+# cores each fault runs three corners at a time. Sixteen jobs let the faults
+# start all their corners together, but in the rows before them the parameter
+# decks then ran four to ten times slower than alone, and five model_cal seeds
+# and one model run passed their limits. Every bench runs one simulation at a
+# time. The core's configuration, which ends long before the product's, runs
+# at a lower priority, so that its edges runs do not slow the pwm runs.
+CHECK_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 CHECK_MAIN := signoff/scaduty.toml
 
 check: rtl layout test
