@@ -155,6 +155,16 @@ def test_quiet_env_settles_before_rst_ends():
     assert figures["env_settled"] == pytest.approx(-0.3e-9)
 
 
+def test_env_kick_is_taken_from_the_level_not_the_start():
+    wave = edges_wave(t_rise=0.6e-9, t_fall=0.7e-9)
+    time = wave["time"]
+    start, rst_end = PERIOD + 0.1e-9, PERIOD + 0.4e-9
+    wave["v(env)"] = wave["v(env)"] - 1.5e-3 * np.clip(1 - (time - start + 0.1e-9) / 0.2e-9, 0, 1)
+    figures = edges_post.period_figures(wave, start, start + PERIOD)
+    assert figures["env_kick"] == pytest.approx(-1.5e-3 * 0.5, abs=0.05e-3)
+    assert figures["env_settled"] == pytest.approx(-0.3e-9, abs=10e-12)
+
+
 def test_env_kick_needs_samples():
     time = np.arange(0, 1e-9, STEP)
     with pytest.raises(MeasureError):

@@ -11,7 +11,7 @@ WARM_UP = 30e-9       # s from the operating point, before the first period judg
 SETTLE = 2            # periods skipped after each envelope step
 FIT_FROM = 0.5e-9     # s after the end of rst
 FIT_TO = 3.0e-9
-ENV_BAND = 1e-3       # V, env counts as settled within this of its level at the period's start
+ENV_BAND = 1e-3       # V, env counts as settled within this of its level
 
 
 def period_figures(wave, start, end):
@@ -43,12 +43,16 @@ def period_figures(wave, start, end):
 
 
 def env_kick(time, env, start, rst_end, cross):
-    """Largest signed move of env from its value at start, up to the crossing, and the time after rst_end
-    at which env last lies outside ENV_BAND of that value (negative if it settles before rst ends)."""
+    """Largest signed move of env from its median between start and the crossing, and the time after
+    rst_end at which env last lies outside ENV_BAND of that median (negative if it settles before rst ends).
+
+    The median is the level because a late crossing in the period before can leave env off its level
+    when this one starts.
+    """
     inside = (time >= start) & (time <= cross)
     if not inside.any():
         raise MeasureError(f"no samples of env between {start:.4g} and {cross:.4g} s")
-    moves = env[inside] - np.interp(start, time, env)
+    moves = env[inside] - np.median(env[inside])
     kick = moves[np.argmax(np.abs(moves))]
     away = time[inside][np.abs(moves) > ENV_BAND]
     return kick, (away[-1] if away.size else start) - rst_end
