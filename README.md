@@ -67,7 +67,7 @@ which the calibration logic drives and reads.
 ## Results
 
 Every figure below comes from the sign-off run of `.ci/run` on a clean clone
-of commit dda72b9 (2026-12-21), whose comparator has the second output stage
+of commit e62719d (2026-12-21), whose comparator has the second output stage
 (doc/notes/comparator-regeneration.md), with the core (comparator, blanking and
 driver) drawn and extracted. Bias, ramp, pulse and detector are simulated from
 their schematics.
@@ -136,9 +136,12 @@ bench, against 128 ps with the earlier weak-inversion devices
 instead of 12, so that t_rise follows the new comparator's t_fall
 (doc/notes/comparator-hold.md). That matching costs about 37 uW at tt, most of
 it the width stage's starve current while clk is low and the 20 uA pgate copy.
-`make seeds` at ss_cold with the core extracted (doc/longer_runs.md) shows no
-clipped 85% level on the eight seeds run before the run was stopped (lowest 85.02%), codes
-37 to 47 and a duty error of at most 0.93%.
+`make seeds` with the core extracted (doc/longer_runs.md) shows no clipped 85%
+level on ten seeds at each of ss_hot and ss_cold and four at ff_cold, and a
+duty error of at most 1.08%. At ff_cold two seeds calibrate to codes 1 and 2,
+inside the three-code margin at the bottom of the trim range. The smaller
+input pair loads the ramp less, and b no longer pulls the codes up
+(doc/notes/ramp-slope.md, pending as trim_margin_seeds).
 signoff/pending lists every open item with its reason.
 
 ## Layout
@@ -175,19 +178,17 @@ run as the results above.
 | duty shift for a supply step to 1.08 or 1.32 V (supply_step, stretch) | at most 3% | 0.26% | 0.46% | 0.29% | 0.14% |
 | tracking error, 10 MHz multitone (stretch) | at most -35 dB | -28.2 dB | -33.9 dB | -33.7 dB | -40.7 dB |
 
-In the sign-off run of dda72b9 the model benches at tt failed, because the
-model's parameter deck (benches/param_dc.sp) did not converge at its operating
-point with the comparator's pin at env. The deck now holds the pin 50 mV below
-env while the DAC is swept, and the tt column comes from `signoff sim
-signoff/scaduty.toml model model_cal model_drift supply_step model_track
---corner tt` with the pin 10 mV below env on the same circuits. The final
-position, 50 mV below, gives the same DAC currents to within 1e-8. The model finds the same
-codes as the pwm bench on the extracted core, but for ff_cold (5 against 4). On
-19 mismatch seeds at tt (model_cal; seed 1 ran past its 10-minute limit in
-both runs while the machine was loaded) the model calibrates in 1.503 us on
-every seed to codes 21 to 28. The tracking error is held against the
-envelope's swing about its mean and misses the stretch row at tt, because the
-constant term left after calibration, b (1 - D / 0.8), is largest at 15%.
+That run measured every row, and failed only because the DAC fault on bit 4
+stopped the parameter deck (benches/param_dc.sp) at tt -40 C instead of
+failing model_drift. The deck now finds the trip in one sweep from below and
+starts the detector's held nodes at the reference (doc/notes/comparator-hold.md).
+The circuits are unchanged, and the drift figures move by at most 0.001%. The
+model finds the same codes as the pwm bench on the extracted core, but for
+ff_cold (5 against 4). On 20 mismatch seeds at tt (model_cal) the model
+calibrates in 1.503 us on every seed to codes 21 to 28. The tracking error is
+held against the envelope's swing about its mean and misses the stretch row at
+tt, because the constant term left after calibration, b (1 - D / 0.8), is
+largest at 15%.
 `make drift` on transistors (doc/longer_runs.md) gives 1.99% for the held
 code.
 
@@ -244,9 +245,11 @@ calibration time, code, power and the mean duty at each level. `make check` is
 what CI runs: it runs `signoff run` on every configuration in signoff/, side by
 side with their logs in build/logs/, and prints the pending list. On a clean
 clone of this machine (8 cores) with an empty HOME, the whole of `.ci/run`
-took 1917 s and then 1819 s (30.3 minutes) for commit 1b26351 (2026-12-21),
-which is over the 30-minute aim (signoff/pending, ci_time). `make test` runs
-the Python tests alone.
+took 1957 s (32.6 minutes) for commit e62719d on an otherwise idle machine
+(2026-12-21), which is over the 30-minute aim (signoff/pending, ci_time).
+Other simulations beside it starve the model benches, whose simulations run
+at a lower priority, and push them past their limits
+(doc/notes/bench-run-time.md). `make test` runs the Python tests alone.
 
 | target | what it does |
 | --- | --- |

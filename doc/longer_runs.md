@@ -13,7 +13,7 @@ target with its own configuration in sweeps/, which CI never reads.
 | `make startup` | sweeps/startup.toml | pwm | 3 | 15 min on 1 core |
 | `make crossed` | sweeps/crossed.toml | bias_loop, edges, offset, detector | 32 | 9 min on 5 cores |
 | `make detector` | sweeps/detector.toml | detector, detector_offset | 28 | 12 min on 2 cores |
-| `make vbot` | sweeps/vbot.toml | pwm, core extracted | 8 | 29 min on 4 cores |
+| `make vbot` | sweeps/vbot.toml | pwm, edges, core extracted | 16 | 29 min on 4 cores for the pwm runs |
 | `make env` | sweeps/env.toml | pwm, core extracted | 12 | 92 min on 2 cores |
 
 Every target reads the block netlists from `SPICE` (default spice/), writes
@@ -23,8 +23,9 @@ prints its own verdict on the rows of the configuration.
 
 The drift and crossed-corner figures below were made on 2026-12-21 with the
 circuits of commit dda72b9, which has the comparator's second output stage
-(doc/notes/comparator-regeneration.md), and so were parts of the seeds, vbot
-and env targets, as each section says. The startup and detector figures were
+(doc/notes/comparator-regeneration.md). The seeds, vbot and env targets ran on
+the same circuits, partly on dda72b9 and partly on commit 19851c4, as each
+section says. The startup and detector figures were
 made with design 5 of the comparator on 2026-12-20 and were not repeated.
 Except in the seeds, vbot and env runs the core is simulated from its
 schematic here. With the second output stage its extraction is 11 ps slower
@@ -87,23 +88,51 @@ must stay at least 3 from each end (3 to 60), and the duty error within 4% on
 every seed. The rise is the mean delay from the rising clock edge to the pwm
 rise over the periods judged after calibration.
 
-With the second output stage only ss_cold was run, as `signoff sim
-sweeps/seeds.toml pwm --corner ss_cold -j 2 -D spice=spice` on commit
-dda72b9's circuits, core extracted, 2026-12-21. The run was stopped after eight of the ten
-seeds, to free the machine for the final check, and the table holds those. Codes lie between 37 and
-47, every duty error is within 0.93%, no seed had a bad pulse, and no 85%
-level is clipped (the lowest reads 85.02%).
+With the second output stage the target was run on commit 19851c4, whose
+circuits are those of dda72b9, as `signoff sim sweeps/seeds.toml pwm -j 4 -D
+spice=spice` for ss_hot and ss_cold (stopped once it reached ff_cold) and
+`signoff sim sweeps/seeds.toml pwm --corner ff_cold -j 2 -D spice=spice` for
+ff_cold, core extracted, 2026-12-21. At ff_cold only seeds 1 to 4 gave
+figures. Seeds 5 and 6 ended after about 20 minutes without a waveform or a
+message in their logs, while up to ten other pwm runs shared the machine, and
+the cause was not found. Seeds 7 to 10 were stopped to free the machine for
+the final check, so ff_cold holds four seeds.
 
-| seed | code | duty error | 15% | 85% | rise after the edge |
-| --- | --- | --- | --- | --- | --- |
-| 1 | 47 | 0.291% | 15.17% | 85.02% | 1525 ps |
-| 2 | 37 | 0.437% | 14.84% | 85.39% | 1477 ps |
-| 3 | 41 | 0.930% | 14.31% | 85.83% | 1492 ps |
-| 4 | 40 | 0.642% | 14.44% | 85.57% | 1514 ps |
-| 5 | 43 | 0.402% | 14.86% | 85.33% | 1529 ps |
-| 6 | 41 | 0.649% | 14.43% | 85.38% | 1497 ps |
-| 7 | 42 | 0.488% | 14.95% | 85.41% | 1495 ps |
-| 8 | 40 | 0.690% | 15.18% | 85.56% | 1497 ps |
+Every duty error is within 1.08% and no seed had a bad pulse. No 85% level is
+clipped, the lowest reading 85.02% (ss_cold seed 1). Codes lie between 41 and
+49 at ss_hot and between 37 and 47 at ss_cold, but at ff_cold they fall to 1,
+2, 4 and 8, so two of four seeds come within the three codes kept at the
+bottom of the trim range. The trim range is no longer centred
+(doc/notes/ramp-slope.md, signoff/pending trim_margin_seeds). The rise after
+the edge lies within 1477 to 1536 ps at the slow corners and 882 to 919 ps at
+ff_cold.
+
+| corner | seed | code | duty error | 15% | 85% | rise after the edge |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss_hot | 1 | 49 | 0.39% | 15.23% | 85.32% | 1536 ps |
+| ss_hot | 2 | 41 | 0.71% | 14.98% | 85.65% | 1495 ps |
+| ss_hot | 3 | 43 | 1.06% | 14.10% | 86.02% | 1509 ps |
+| ss_hot | 4 | 42 | 0.96% | 14.30% | 85.91% | 1526 ps |
+| ss_hot | 5 | 45 | 0.70% | 14.68% | 85.68% | 1536 ps |
+| ss_hot | 6 | 44 | 0.44% | 14.59% | 85.39% | 1509 ps |
+| ss_hot | 7 | 45 | 0.58% | 14.44% | 85.34% | 1517 ps |
+| ss_hot | 8 | 44 | 0.33% | 15.21% | 85.25% | 1516 ps |
+| ss_hot | 9 | 45 | 1.08% | 13.92% | 85.82% | 1528 ps |
+| ss_hot | 10 | 46 | 0.68% | 15.04% | 85.64% | 1521 ps |
+| ss_cold | 1 | 47 | 0.29% | 15.17% | 85.02% | 1525 ps |
+| ss_cold | 2 | 37 | 0.44% | 14.84% | 85.39% | 1477 ps |
+| ss_cold | 3 | 41 | 0.93% | 14.31% | 85.83% | 1492 ps |
+| ss_cold | 4 | 40 | 0.64% | 14.44% | 85.57% | 1514 ps |
+| ss_cold | 5 | 43 | 0.40% | 14.86% | 85.33% | 1529 ps |
+| ss_cold | 6 | 41 | 0.65% | 14.43% | 85.38% | 1497 ps |
+| ss_cold | 7 | 42 | 0.49% | 14.95% | 85.41% | 1495 ps |
+| ss_cold | 8 | 40 | 0.69% | 15.18% | 85.56% | 1497 ps |
+| ss_cold | 9 | 43 | 0.95% | 14.11% | 85.55% | 1512 ps |
+| ss_cold | 10 | 43 | 0.60% | 14.76% | 85.44% | 1511 ps |
+| ff_cold | 1 | 8 | 0.95% | 15.67% | 85.34% | 919 ps |
+| ff_cold | 2 | 1 | 0.94% | 15.02% | 85.62% | 882 ps |
+| ff_cold | 3 | 4 | 0.71% | 14.76% | 85.20% | 899 ps |
+| ff_cold | 4 | 2 | 0.75% | 14.62% | 85.43% | 912 ps |
 
 The table below is the earlier run with design 5 of the comparator.
 
@@ -300,25 +329,38 @@ smallest margin on the seeds is 9.76 mV, five times the offset sigma.
 
 ## Source impedance of vbot
 
-The pwm testbench feeds vbot through 20 ohm. `make vbot` runs it at the four
-locked corners with 100 and 200 ohm instead, with the core extracted. On commit
-dda72b9's circuits only the 100 ohm corners were run (`signoff sim
-sweeps/vbot.toml pwm --corner tt_100ohm,ss_hot_100ohm,ss_cold_100ohm,ff_cold_100ohm
--j 2`, 2026-12-21).
+The pwm and edges testbenches feed vbot through 20 ohm. `make vbot` runs both
+at the four locked corners with 100 and 200 ohm instead, with the core
+extracted. On commit dda72b9's circuits the pwm testbench ran at 100 ohm on
+2026-12-21 (`signoff sim sweeps/vbot.toml pwm --corner
+tt_100ohm,ss_hot_100ohm,ss_cold_100ohm,ff_cold_100ohm -j 2`), and at 200 ohm
+and the edges testbench at both on the same circuits later that day (`signoff
+sim sweeps/vbot.toml pwm --corner
+tt_200ohm,ss_hot_200ohm,ss_cold_200ohm,ff_cold_200ohm -j 2` and `signoff sim
+sweeps/vbot.toml edges -j 2`, commit 19851c4).
 
-| run | duty_error_pct | bad_pulses | cal_code |
-| --- | --- | --- | --- |
-| tt, 100 ohm | 0.95 | 0 | 20 |
-| ss_hot, 100 ohm | 0.98 | 0 | 40 |
-| ss_cold, 100 ohm | 0.70 | 0 | 38 |
-| ff_cold, 100 ohm | 1.09 | 0 | 3 |
+| run | duty_error_pct | bad_pulses | cal_code | constant_term_pct | start_step_mv |
+| --- | --- | --- | --- | --- | --- |
+| tt, 100 ohm | 0.95 | 0 | 20 | 1.638 | -1.803 |
+| ss_hot, 100 ohm | 0.98 | 0 | 40 | 0.853 | -0.849 |
+| ss_cold, 100 ohm | 0.70 | 0 | 38 | 0.689 | -1.513 |
+| ff_cold, 100 ohm | 1.09 | 0 | 3 | 2.132 | -2.645 |
+| tt, 200 ohm | 0.915 | 0 | 14 | 1.496 | -1.638 |
+| ss_hot, 200 ohm | 2.264 | 0 | 33 | 0.448 | 1.086 |
+| ss_cold, 200 ohm | 2.329 | 0 | 30 | -0.311 | 1.11 |
+| ff_cold, 200 ohm | 2.16 | 0 | 0 | 1.957 | -2.464 |
 
-With design 5 (2026-12-20) the same target gave at most 2.58% at 100 ohm, and
-at 200 ohm 4.10% at ss_hot, 4.66% at ss_cold and code 0 at ff_cold. vbot rises
-by the sink current times the source resistance, 3.5 mV at 100 ohm. That
-raises the bias current (vbot over the bias resistor), which lowers the codes,
-and it lifts the ramp's bottom against the envelope, which calibration removes
-only at 80%. The source impedance of vbot must stay at or below 100 ohm.
+The constant term and start step come from the edges testbench, which sets
+its own code from a slope trial (code 0 at ff_cold at both impedances).
+vbot rises by the sink current times the source resistance, 3.3 to 3.6 mV at
+100 ohm. That raises the bias current (vbot over the bias resistor), which
+lowers the codes, and it lifts the ramp's bottom against the envelope, which
+calibration removes only at 80%. At 200 ohm every duty error holds, but the
+code reaches 0 at ff_cold, the end of the trim range. The source impedance of
+vbot must therefore stay at or below 100 ohm, where b is at most +2.13%
+(ff_cold) against the project's 2.5% row. With design 5 (2026-12-20) the same
+target gave at most 2.58% at 100 ohm, and at 200 ohm 4.10% at ss_hot, 4.66% at
+ss_cold and code 0 at ff_cold.
 
 ## Source impedance of env
 
@@ -330,10 +372,12 @@ minutes, 2026-12-21) every corner held at 800 ohm (worst 2.99% at ss_hot), and
 at 1 kohm ss_hot missed with 4.06%. In every run the worst level was 15%,
 which read low.
 
-On commit dda72b9's circuits only the 800 ohm corners were run (`signoff sim
+On commit dda72b9's circuits the 800 ohm corners were run first (`signoff sim
 sweeps/env.toml pwm --corner tt_800ohm,ss_hot_800ohm,ss_cold_800ohm,ff_cold_800ohm
--j 2`), and the two slow corners again at 2 kohm (`--corner
-ss_hot_1000ohm,ss_cold_1000ohm --at renv=2000`), 2026-12-21.
+-j 2`, 2026-12-21). The 1 kohm corners and the same corners at 2 and 4 kohm
+followed on commit 19851c4, whose circuits are the same (`--corner
+tt_1000ohm,ss_hot_1000ohm,ss_cold_1000ohm,ff_cold_1000ohm`, alone and with
+`--at renv=2000` and `--at renv=4000`, 2026-12-21).
 
 | run | duty_error_pct | bad_pulses | cal_code | 15% | 85% |
 | --- | --- | --- | --- | --- | --- |
@@ -341,7 +385,20 @@ ss_hot_1000ohm,ss_cold_1000ohm --at renv=2000`), 2026-12-21.
 | ss_hot, 800 ohm | 0.65 | 0 | 46 | 14.95 | 85.61 |
 | ss_cold, 800 ohm | 0.75 | 0 | 43 | 15.18 | 85.65 |
 | ff_cold, 800 ohm | 0.54 | 0 | 5 | 15.08 | 85.04 |
+| tt, 1 kohm | 0.80 | 0 | 24 | 15.40 | 85.33 |
+| ss_hot, 1 kohm | 0.71 | 0 | 46 | 14.76 | 85.68 |
+| ss_cold, 1 kohm | 0.35 | 0 | 44 | 14.98 | 85.12 |
+| ff_cold, 1 kohm | 0.59 | 0 | 5 | 15.06 | 85.13 |
+| tt, 2 kohm | 2.34 | 0 | 25 | 12.67 | 85.03 |
+| ss_hot, 2 kohm | 2.98 | 0 | 48 | 12.06 | 85.00 |
+| ss_cold, 2 kohm | 3.01 | 0 | 45 | 12.05 | 85.13 |
+| ff_cold, 2 kohm | 4.13 | 0 | 6 | 10.87 | 84.61 |
 
-The 2 kohm runs were stopped before they finished, to free the machine for
-the final check, so the largest env source impedance that holds at every
-corner is known only to be at least 800 ohm.
+At 4 kohm pwm_post found no settled 15% level at any corner (nor 50% at
+ss_cold), so those runs give no duty error and count as failed. At 2 kohm
+ff_cold misses with 4.13%. The 15% level reads low. At 100 ohm the edges
+testbench puts env back within 1 mV of its level 35 to 84 ps after rst ends
+(datasheet, env). If that recovery scales with the source resistance, at
+2 kohm it reaches the 15% crossing, about 1 ns after rst ends, which would
+pull that crossing early. env itself was not probed at 2 kohm. The largest env source impedance that holds at every corner is therefore
+1 kohm, with at most 0.80%.

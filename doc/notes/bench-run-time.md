@@ -69,8 +69,8 @@ clone. The runs by hand took that run's decks and changed only the lines named.
   instead of 13 to 15. At tt its shift is 0.661% against 0.650% the old way
   (`signoff sim signoff/scaduty.toml supply_step --corner tt`).
 - The two configurations run side by side, each with half as many jobs again
-  as there are cores, so that each planted fault's four corners start
-  together.
+  as there are cores, so that each of the three planted faults of that time
+  started its four corners together.
 - The command benches' simulations run at nice 10. In the first whole check
   with the cuts above (32.7 minutes), the pwm runs shared the cores with up to
   16 other simulations, took 23 to 27 minutes and ended the rows three minutes
@@ -96,3 +96,29 @@ A step of 200 ps instead of 100 ps on the pwm bench at tt saved 11% and moved
 the duty at 50% by 0.5%. A 20 ps step instead of 10 ps on the edges bench at tt
 moved the edge time by 1.6 ps. Both were run by hand with ngspice, and neither
 was kept.
+
+## With the second output stage
+
+A fourth planted fault came with the second output stage. signoff shares its
+jobs among the faults, so with twelve jobs each fault gets three, and the
+fourth corner of the cross-coupled fault's edges runs waits for one of the
+first three. The check of commit e62719d took about 1960 s on an otherwise idle
+machine, 1438 s in the product's rows and 472 s in its faults.
+
+With sixteen jobs (commit b0c5f2c, 2026-12-21) the faults took 292 s, but the
+rows before them shared the eight cores with 21 simulations. A model_cal
+seed's chain deck took 428 s against 41 s alone, five model_cal seeds passed
+their 10 minutes and the model run at ff_cold its 20, and the whole took
+1873 s. The check went back to twelve jobs.
+
+The parameter deck's trip point now comes from one 20 uV sweep instead of a
+0.1 mV sweep and a 2 uV sweep (doc/notes/comparator-hold.md). At tt the deck
+takes 15.8 s of CPU instead of 9.2 s, about 5 minutes of simulation over the 49
+parameter decks of a check, or 40 s of the check on eight cores.
+
+The check of commit c2a6f2f ran while four to ten pwm runs of the longer runs
+shared the machine for its first 20 minutes. It took 2897 s, and the model
+runs at all four corners and five model_cal seeds passed their limits. The
+command benches' simulations run at nice 10, so other simulations at normal
+priority starve them first. The check must run on an otherwise idle machine.
+

@@ -9,6 +9,21 @@ arms only once stop has risen behind blank, and blank clears hold directly.
 While held, out4e is pulled to ground, so the pull-up mirror stops drawing, and
 stage4 floats high until blank. A trickle tail of a few uA stays on.
 
+No decision is carried into the next period. In the 15% periods of the edges
+testbench stage4 falls through half the supply 105 to 153 ps before blank
+falls, and is within 23 mV of ground when it does, at all four corners. stop
+then rises 70 to 165 ps after blank falls, which is the NOR's own delay. These
+figures come from a copy of benches/edges.sp that also saves stage4 and stop,
+run with `signoff sim signoff/scaduty.toml edges --schematic` on commit
+c2a6f2f's circuits, 2026-12-21. The copy was not committed.
+
+| corner | stage4 at the fall of blank | stage4 at half the supply, before blank falls | stop rise after blank falls |
+| --- | --- | --- | --- |
+| tt | 4.6 mV | 146 ps | 105 ps |
+| ss_hot | 22.5 mV | 105 ps | 165 ps |
+| ss_cold | 5.8 mV | 140 ps | 159 ps |
+| ff_cold | 2.5 mV | 153 ps | 70 ps |
+
 ## Failures and fixes
 
 | failure | cause | fix |

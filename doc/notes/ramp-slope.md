@@ -33,3 +33,23 @@ With the real comparator connected, the edges bench's first run put tt at code
 the ramp more than the 100 fF stand-in. The unit fingers went from 0.85 to
 0.91 um, which raises I0 by 7% and keeps the DAC law. The pwm bench then
 calibrated to codes 29, 49, 46 and 10 at tt, ss_hot, ss_cold and ff_cold.
+
+## Failure: off centre after the second output stage
+
+With the comparator's second revision the pwm bench calibrates to codes 23, 46,
+43 and 4 at tt, ss_hot, ss_cold and ff_cold (core extracted, check of commit
+dda72b9). On ten mismatch seeds at ff_cold `make seeds` found codes down to 1,
+inside the three codes that the trim range keeps at each end, while ss_hot
+reached 49 (doc/longer_runs.md, commit 19851c4, 2026-12-21). The 64/0.2 um
+input pair loads the ramp less than the 96/0.2 um pair that the fingers were
+sized for, and the constant term b, which calibration at 80% folds into the
+slope, moved from about -2% to within 0.4%. Both lower the codes; their shares
+were not separated.
+
+The fix is not made yet. Scaling I0 down by 5% (unit fingers of 0.865 um
+instead of 0.91 um, the DAC law kept) would move the seeds' codes to about 6
+to 57, six codes from each end. This was worked out
+from the duty law, D proportional to 1 / (0.75 + code / 128), and was not
+simulated. It changes every code and the constant term's balance, so it needs
+the whole check and the seeds again. The item stays in signoff/pending as
+trim_margin_seeds.
