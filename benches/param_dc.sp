@@ -24,13 +24,6 @@ xdetector vdd 0 pwm hold strobe high detector
 cgate pwm 0 0.5p
 vhold hold 0 {vdd}
 vstrobe strobe 0 0
-* The detector's resistor chains leave the first Newton steps singular, and at
-* tt -40 C with one DAC fault applied no operating point was found. Its held
-* nodes therefore start at the reference, where hold ties them.
-.nodeset v(xdetector.filt1)={0.8*vdd} v(xdetector.filt2)={0.8*vdd}
-.nodeset v(xdetector.r2n1)={0.8*vdd} v(xdetector.r2n2)={0.8*vdd} v(xdetector.r2n3)={0.8*vdd}
-.nodeset v(xdetector.r2n4)={0.8*vdd} v(xdetector.r2n5)={0.8*vdd} v(xdetector.r2n6)={0.8*vdd}
-.nodeset v(xdetector.r2n7)={0.8*vdd}
 
 vramp ramp 0 0.2
 venv env 0 0.2
@@ -62,11 +55,12 @@ wrdata param_dc_dac.dat v(sweep) i(vramp)
 
 * COMPARATOR TRIP POINT
 * pwm falls as the ramp pin passes env at 0.2 V. Once stop is low, the hold's
-* latch has two states, and a fresh operating point next to the trip did not
-* converge. One sweep from well below the trip is used instead. The whole swing
-* of pwm lies within a few microvolts, so a 20 uV step places the trip to
-* within 10 uV.
-dc vinput 0.185 0.215 20u
+* latch has two states, and fresh operating points 15 mV and 0.1 mV below the
+* trip failed on a DAC fault and on a mismatch seed. The sweep therefore starts
+* where the DAC sweep's did and runs through the trip in one go. The whole
+* swing of pwm lies within a few microvolts, so a 20 uV step places the trip
+* to within 10 uV.
+dc vinput 0.15 0.215 20u
 wrdata param_dc_trip.dat v(input) v(env) v(pwm) v(vdd)
 .endc
 .end

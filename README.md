@@ -180,9 +180,9 @@ run as the results above.
 
 That run measured every row, and failed only because the DAC fault on bit 4
 stopped the parameter deck (benches/param_dc.sp) at tt -40 C instead of
-failing model_drift. The deck now finds the trip in one sweep from below and
-starts the detector's held nodes at the reference (doc/notes/comparator-hold.md).
-The circuits are unchanged, and the drift figures move by at most 0.001%. The
+failing model_drift. The deck now finds the trip in one sweep that starts
+50 mV below env, where its DAC sweep also starts (doc/notes/comparator-hold.md).
+The circuits are unchanged. The
 model finds the same codes as the pwm bench on the extracted core, but for
 ff_cold (5 against 4). On 20 mismatch seeds at tt (model_cal) the model
 calibrates in 1.503 us on every seed to codes 21 to 28. The tracking error is

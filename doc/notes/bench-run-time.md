@@ -111,10 +111,11 @@ seed's chain deck took 428 s against 41 s alone, five model_cal seeds passed
 their 10 minutes and the model run at ff_cold its 20, and the whole took
 1873 s. The check went back to twelve jobs.
 
-The parameter deck's trip point now comes from one 20 uV sweep instead of a
-0.1 mV sweep and a 2 uV sweep (doc/notes/comparator-hold.md). At tt the deck
-takes 15.8 s of CPU instead of 9.2 s, about 5 minutes of simulation over the 49
-parameter decks of a check, or 40 s of the check on eight cores.
+The parameter deck's trip point now comes from one 20 uV sweep from 50 mV
+below env instead of a 0.1 mV sweep and a 2 uV sweep
+(doc/notes/comparator-hold.md). At tt the 15 mV version of that sweep took
+15.8 s of CPU instead of 9.2 s beside eight other runs. The 50 mV sweep has
+twice as many points, and its time in a check was not measured.
 
 The check of commit c2a6f2f ran while four to ten pwm runs of the longer runs
 shared the machine for its first 20 minutes. It took 2897 s, and the model

@@ -32,7 +32,8 @@ c2a6f2f's circuits, 2026-12-21. The copy was not committed.
 | With the latch alone, the start step rose from 0.76 to 2.51 mV at tt and from 0.37 to 2.07 mV at ss_cold (private testbench, env 0.20 V) | the latch cleared hold about 150 ps after blank rose, so stage4 fell while rst was ending and the output stage's kick reached the released ramp | blank is a third input of the hold NOR, so the tail is on again as soon as blank rises |
 | The offset testbench found no trip in either direction, and the DC trip point of the model's parameter deck was not found | with blank tied low the held state (stage4 high, tail off) was a second operating point, which the operating point and the first trip both kept | the trickle tail makes the operating point unique with the ramp below env. The offset testbench pulses blank at its start and at the turn, and the detector testbench pulses blank for 0.3 ns as each period starts, as the pulse block does |
 | In the sign-off run of dda72b9 the model's parameter deck found no operating point at tt, so every model row at tt failed | the deck held the comparator's pin exactly at env while it swept the DAC, where the output stage sits at its balance with the hold's feedback around it | the pin sits 50 mV below env for the DAC sweep (benches/param_dc.sp); 10 mV was not enough with the DAC fault of bit 4 applied, which the final check showed at tt. The trip-point sweep still starts 15 mV below env |
-| With the pin 50 mV below env, the DAC fault of bit 4 still stopped the model's drift bench at tt: the trip sweep's operating point ran past the bench's 15 minutes in the run of 26a46fd | two fresh operating points were fragile at tt -40 C with that fault. The first, 15 mV below env, stalled in the detector's resistor chains, which ngspice reported as singular. The second, where the fine sweep started 0.1 mV below the trip, sat in the hold's bistable region | the detector's held nodes are given a nodeset at the reference, and one 20 uV sweep from 15 mV below env replaces the coarse and fine sweeps. The fault then fails model_drift at tt (7.65% against 4%), and the unfaulted drift figures move by at most 0.001% (`signoff sim signoff/scaduty.toml model_drift`, core extracted, all four corners, 2026-12-21) |
+| With the pin 50 mV below env, the DAC fault of bit 4 still stopped the model's drift bench at tt: the trip sweep's operating point ran past the bench's 15 minutes in the run of 26a46fd | two fresh operating points were fragile at tt -40 C with that fault. The first, 15 mV below env, stalled in the detector's resistor chains, which ngspice reported as singular. The second, where the fine sweep started 0.1 mV below the trip, sat in the hold's bistable region | the detector's held nodes were first given a nodeset at the reference, and one 20 uV sweep from 15 mV below env replaced the coarse and fine sweeps. The fault then failed model_drift at tt (7.65% against 4%), and the unfaulted drift figures moved by at most 0.001% (`signoff sim signoff/scaduty.toml model_drift`, core extracted, all four corners, 2026-12-21) |
+| With that nodeset, the trip sweep's operating point 15 mV below env failed on model_cal's mismatch seed 7 at tt, which had converged without it, so the seed passed its 10 minutes in the check of a932b85 | fresh operating points near the trip stay fragile, one way or the other | the nodeset is gone, and the trip sweep starts at 0.15 V, where the DAC sweep's operating point has converged in every run, and runs through the trip in one 20 uV sweep. Both failing decks converge with it (ngspice by hand on the decks of the fault run and of seed 7) |
 | t_rise grew by about 30 ps, and the skew reached 94 ps at ss_cold on the schematic | the hold's gates load stop | the blanking delay runs on 15 starve units instead of 12 (38 uA), and the hold's gates on stop are drawn at the smallest width |
 | Power at tt was 1.919 mW on the pwm testbench (schematic) against the 1.9 mW target | after the trip out4e kept xo4e on while it discharged, about 85 uA on average at tt | out4e is pulled down while held, and the push-pull mirrors are twice the diode instead of three times. Power is 1.882 mW |
 
