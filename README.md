@@ -245,8 +245,9 @@ calibration time, code, power and the mean duty at each level. `make check` is
 what CI runs: it runs `signoff run` on every configuration in signoff/, side by
 side with their logs in build/logs/, and prints the pending list. On a clean
 clone of this machine (8 cores) with an empty HOME, the whole of `.ci/run`
-took 1957 s (32.6 minutes) for commit e62719d on an otherwise idle machine
-(2026-12-21), which is over the 30-minute aim (signoff/pending, ci_time).
+took 2608 s (43.5 minutes) for commit be3ee62 on an otherwise idle machine
+(2026-12-21), against 1957 s for e62719d before the parameter deck's trip
+sweep grew, which is over the 30-minute aim (signoff/pending, ci_time).
 Other simulations beside it starve the model benches, whose simulations run
 at a lower priority, and push them past their limits
 (doc/notes/bench-run-time.md). `make test` runs the Python tests alone.
