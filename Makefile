@@ -40,15 +40,15 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, and each log is
-# printed as its run ends. Each takes half as many jobs again as there are
-# cores. signoff shares its jobs among the four planted faults, so on eight
-# cores each fault runs three corners at a time. Sixteen jobs let the faults
-# start all their corners together, but in the rows before them the parameter
-# decks then ran four to ten times slower than alone, and five model_cal seeds
-# and one model run passed their limits. Every bench runs one simulation at a
-# time. The core's configuration, which ends long before the product's, runs
-# at a lower priority, so that its edges runs do not slow the pwm runs.
-CHECK_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# printed as its run ends. The product's configuration takes as many jobs as
+# there are cores and the core's, which ends long before it, half as many, so
+# that at most half as many simulations again as cores share the machine, and
+# only while the core's runs last. Every bench runs one simulation at a time.
+# With half as many jobs again for the product, and its command benches' decks
+# at a lower priority, those decks ran two to three times longer than alone,
+# and model runs and model_cal seeds came within a tenth of their limits or
+# passed them (checks of b0c5f2c and be3ee62).
+CHECK_JOBS ?= $(shell nproc)
 CHECK_MAIN := signoff/scaduty.toml
 
 check: rtl layout test
@@ -56,8 +56,8 @@ check: rtl layout test
 	status=0; runs=; \
 	for config in $(CONFIGS); do \
 	  log=build/logs/$$(basename $$config .toml).log; \
-	  priority=5; [ $$config = $(CHECK_MAIN) ] && priority=0; \
-	  nice -n $$priority signoff run -j $(CHECK_JOBS) $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; \
+	  jobs=$$(( ($(CHECK_JOBS) + 1) / 2 )); [ $$config = $(CHECK_MAIN) ] && jobs=$(CHECK_JOBS); \
+	  signoff run -j $$jobs $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; \
 	done; \
 	for run in $$runs; do wait $${run%%:*} || status=1; cat $${run#*:}; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -30,7 +30,13 @@ venv env 0 0.2
 * The comparator's pin sits 50 mV below env while the DAC is swept. With the
 * pin at env, or 10 mV below it with one DAC fault applied, the operating point
 * did not converge at tt, because the output stage is near its balance there.
-vinput input 0 0.15
+* One sweep source walks the pin: 1 mV steps from 0.15 V to 0.19 V, 20 uV
+* steps over the 20 mV around env where the trip lies (about seven sigma of
+* the pair's offset), and 1 mV steps on to 0.215 V. Stepping coarsely where
+* the comparator is far from its trip cuts the sweep from 3251 points to 1046,
+* and the fine steps fall on the same grid as before.
+vpin pin 0 0
+binput input 0 v = 0.15 + 1m*min(v(pin), 40) + 20u*min(max(v(pin) - 40, 0), 1000) + 1m*max(v(pin) - 1040, 0)
 
 * TRIM
 * One source walks the code through 0 1 3 7 15 31 63, each bit rising in
@@ -60,7 +66,7 @@ wrdata param_dc_dac.dat v(sweep) i(vramp)
 * where the DAC sweep's did and runs through the trip in one go. The whole
 * swing of pwm lies within a few microvolts, so a 20 uV step places the trip
 * to within 10 uV.
-dc vinput 0.15 0.215 20u
+dc vpin 0 1045 1
 wrdata param_dc_trip.dat v(input) v(env) v(pwm) v(vdd)
 .endc
 .end

@@ -140,3 +140,32 @@ def test_sweep_file_known_answer_and_garbled(tmp_path):
     path.write_text(" v-sweep  v(input)  v(pwm)\n" + rows.replace("1.2000e+00", "1.2e+0x", 1) + "\n")
     with pytest.raises(MeasureError):
         model_params.read_sweep(str(path), ["v(input)", "v(pwm)"])
+
+
+def test_digest_reads_included_files_and_skips_comments(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* The cells of bench model\n.subckt a x\nr1 x 0 1k\n.ends\n")
+    deck = f"title\n* a comment\n.include {cells}\nv1 x 0 1\n"
+    first = model_params.deck_digest(deck)
+    cells.write_text("* The cells of bench model_track\n.subckt a x\nr1 x 0 1k\n.ends\n")
+    assert model_params.deck_digest(deck.replace("* a comment", "* another")) == first
+    cells.write_text("* The cells of bench model\n.subckt a x\nr1 x 0 2k\n.ends\n")
+    assert model_params.deck_digest(deck) != first
+
+
+def test_kept_run_is_copied_not_simulated(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_params, "KEPT_RUNS", str(tmp_path / "kept"))
+    runs = []
+
+    def fake_run(name, text, folder):
+        runs.append(folder)
+        (tmp_path / folder / f"{name}.log").write_text("log\n")
+        (tmp_path / folder / "out.dat").write_text("1 2\n")
+
+    monkeypatch.setattr(model_params, "run_deck", fake_run)
+    for folder in ["a", "b"]:
+        (tmp_path / folder).mkdir()
+        model_params.run_deck_kept("deck", "title\nwrdata out.dat v(x)\n", str(tmp_path / folder))
+    assert runs == [str(tmp_path / "a")]
+    assert (tmp_path / "b" / "out.dat").read_text() == "1 2\n"
+    assert (tmp_path / "b" / "deck.kept").exists()

@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -17,11 +20,6 @@ DECKS = {
     "strongarm": "benches/param_strongarm.sp",
 }
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-# The command benches' decks run at a lower priority than the plain decks that
-# signoff starts beside them, so that the pwm runs, the longest of the check,
-# keep their cores and the whole check ends sooner.
-NICE = 10
 
 # The StrongARM deck holds the detector alone, so on the same seed its devices
 # would take the draws that bias and pulse take in the other decks. It runs on
@@ -104,7 +102,7 @@ def run_deck(name, text, folder):
         handle.write(text)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, preexec_fn=lambda: os.nice(NICE))
+                                stderr=subprocess.STDOUT)
     with open(log, errors="replace") as handle:
         output = handle.read()
     if result.returncode != 0:
@@ -114,6 +112,61 @@ def run_deck(name, text, folder):
     if failed:
         raise MeasureError(f"{name}: {failed[0].strip()} (see {log})")
     return output
+
+
+# RUNS KEPT FOR OTHER BENCHES
+# model, model_drift, model_track and supply_step each take the parameters at
+# the corner being judged from the same three decks on the same cells. Each
+# deck's run is kept under build/param_runs by a digest of what ngspice reads:
+# the deck with every included file of the project in place of its path, less
+# comment lines (the netlists that signoff writes differ only in their first
+# comment, which names the bench). A bench whose deck has the digest of a kept
+# run copies that run's files and does not simulate it again; a lock per digest
+# makes a bench that asks while the run is going wait for it. The kit's files
+# are named by path, and the check runs on one installed kit.
+KEPT_RUNS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "param_runs")
+
+
+def deck_digest(text, depth=0):
+    """sha256 of a deck's text with the project's included files read in, comment lines left out."""
+    if depth > 4:
+        raise MeasureError("included files nest more than four deep")
+    kit = os.environ.get("PDK_ROOT") or "/nonexistent"
+    digest = hashlib.sha256()
+    for line in text.splitlines():
+        if line.startswith("*"):
+            continue
+        match = re.match(r"\.(include|lib)\s+(\S+)(.*)", line, re.I)
+        if match and not os.path.abspath(match.group(2)).startswith(os.path.abspath(kit) + os.sep):
+            with open(match.group(2), errors="replace") as handle:
+                line = f".{match.group(1).lower()} {deck_digest(handle.read(), depth + 1)}{match.group(3)}"
+        digest.update(line.encode() + b"\n")
+    return digest.hexdigest()
+
+
+def run_deck_kept(name, text, folder):
+    """run_deck, or the files of a kept run of the same deck copied into folder."""
+    outputs = [f"{name}.log"] + re.findall(r"^wrdata\s+(\S+)", text, re.M)
+    os.makedirs(KEPT_RUNS, exist_ok=True)
+    kept = os.path.join(KEPT_RUNS, deck_digest(text))
+    with open(kept + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not os.path.isdir(kept):
+            run_deck(name, text, folder)
+            partial = kept + ".partial"
+            shutil.rmtree(partial, ignore_errors=True)
+            os.makedirs(partial)
+            for output in outputs:
+                shutil.copy(os.path.join(folder, output), partial)
+            os.rename(partial, kept)
+            return
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    for output in outputs:
+        shutil.copy(os.path.join(kept, output), folder)
+    with open(os.path.join(folder, f"{name}.kept"), "w") as handle:
+        handle.write(f"not simulated again: the files are those of the run in {os.path.abspath(kept)}, "
+                     "whose deck has the same digest\n")
 
 
 def read_sweep(path, required):
@@ -391,7 +444,7 @@ def measure(temp=None, seed=None, folder=None, jobs=1, latch=None):
         texts["strongarm"] = assemble(DECKS["strongarm"],
                                       corner_header(header, temp, seed, STRONGARM_SEED_SHIFT), netlist)
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, 3))) as pool:
-        runs = [pool.submit(run_deck, name, text, folder) for name, text in texts.items()]
+        runs = [pool.submit(run_deck_kept, name, text, folder) for name, text in texts.items()]
         for run in runs:
             run.result()
 
