@@ -91,9 +91,10 @@ their schematics.
 | rst end to pwm rise, 10 seeds (project's row) | 619 to 819 ps | | | 694 to 716 ps | | pulse |
 
 The detector has no row of its own. `make
-detector` (doc/longer_runs.md, schematic) gives no wrong decision at the four
-corners and on four seeds, a residual of 0.28 to 2.04% 31 cycles after a 10%
-step, a ripple of 1.16 mV at tt and 1.96 mV at ff_cold against the plan's 1 mV,
+detector` (doc/longer_runs.md, schematic, commit 7ca4411) gives no wrong
+decision at the four corners and on four seeds, a residual of 0.27 to 2.04% 31
+cycles after a 10% step, a ripple of 1.16 mV at tt and 1.95 mV at ff_cold
+against the plan's 1 mV,
 and a StrongARM offset of 1.79 mV sigma on 20 seeds against the plan's 10 mV.
 
 Duty measured per pwm period on the pwm bench with the core extracted, where
@@ -243,13 +244,15 @@ build/venv/bin first on PATH.
 runs the pwm bench at the typical corner with the core extracted and prints the
 calibration time, code, power and the mean duty at each level. `make check` is
 what CI runs: it runs `signoff run` on every configuration in signoff/, side by
-side with their logs in build/logs/, and prints the pending list. On a clean
-clone of this machine (8 cores) with an empty HOME, the whole of `.ci/run`
-took 2608 s (43.5 minutes) for commit be3ee62 on an otherwise idle machine
-(2026-12-21), against 1957 s for e62719d before the parameter deck's trip
-sweep grew, which is over the 30-minute aim (signoff/pending, ci_time).
-Other simulations beside it starve the model benches, whose simulations run
-at a lower priority, and push them past their limits
+side with their logs in build/logs/, and prints the pending list. The
+product's configuration takes as many jobs as there are cores and the core's
+half as many. The model benches run each parameter deck once per check and
+keep its run in build/param_runs for the other benches at the same corner. On
+a clean clone of this machine (8 cores) with an empty HOME, the whole of
+`.ci/run` took 2122 s (35.4 minutes) for commit 7ca4411 on an otherwise idle
+machine (2026-12-21), which is over the 30-minute aim (signoff/pending,
+ci_time). Other simulations beside it slow every bench and can push the
+model benches past their limits
 (doc/notes/bench-run-time.md). `make test` runs the Python tests alone.
 
 | target | what it does |

@@ -118,12 +118,14 @@ clock edge to the pwm rise.
 | --- | --- | --- | --- | --- |
 | ss_hot | 41 to 49 | 0.33 to 1.08% | 85.25 to 86.02% | 1495 to 1536 ps |
 | ss_cold | 37 to 47 | 0.29 to 0.95% | 85.02 to 85.83% | 1477 to 1529 ps |
-| ff_cold, seeds 1 to 4 | 1 to 8 | 0.71 to 0.95% | 85.20 to 85.62% | 882 to 919 ps |
+| ff_cold | 1 to 8 | 0.63 to 1.06% | 85.20 to 85.91% | 882 to 919 ps |
 
 With design 5 of the comparator (commit e7bc450) the same target gave codes 5
-to 52 and duty errors of at most 2.20%. At ff_cold two of the four seeds run calibrate
-to codes 1 and 2, inside the three codes that the trim range keeps at its
-bottom, so the range is no longer centred (signoff/pending, trim_margin_seeds).
+to 52 and duty errors of at most 2.20%. At ff_cold three of the ten seeds
+calibrate to codes 1, 2 and 2, inside the three codes that the trim range keeps
+at its bottom, so the range is no longer centred (signoff/pending,
+trim_margin_seeds). The ff_cold seeds ran on commit 7ca4411 and the others on
+19851c4, with the same circuits.
 
 ## Curves
 

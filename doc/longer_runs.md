@@ -25,8 +25,8 @@ The drift and crossed-corner figures below were made on 2026-12-21 with the
 circuits of commit dda72b9, which has the comparator's second output stage
 (doc/notes/comparator-regeneration.md). The seeds, vbot and env targets ran on
 the same circuits, partly on dda72b9 and partly on commit 19851c4, as each
-section says. The startup and detector figures were
-made with design 5 of the comparator on 2026-12-20 and were not repeated.
+section says. The startup and detector targets ran again on commit 7ca4411
+(same circuits), as their sections say.
 Except in the seeds, vbot and env runs the core is simulated from its
 schematic here. With the second output stage its extraction is 11 ps slower
 than the schematic in the crossing delay at ss_hot. The design-5 figures of
@@ -92,17 +92,23 @@ With the second output stage the target was run on commit 19851c4, whose
 circuits are those of dda72b9, as `signoff sim sweeps/seeds.toml pwm -j 4 -D
 spice=spice` for ss_hot and ss_cold (stopped once it reached ff_cold) and
 `signoff sim sweeps/seeds.toml pwm --corner ff_cold -j 2 -D spice=spice` for
-ff_cold, core extracted, 2026-12-21. At ff_cold only seeds 1 to 4 gave
-figures. Seeds 5 and 6 ended after about 20 minutes without a waveform or a
-message in their logs, while up to ten other pwm runs shared the machine, and
-the cause was not found. Seeds 7 to 10 were stopped to free the machine for
-the final check, so ff_cold holds four seeds.
+ff_cold, core extracted, 2026-12-21. In that run only seeds 1 to 4 gave
+figures at ff_cold: seeds 5 and 6 ended after about 20 minutes without a
+waveform, while up to ten other pwm runs shared the machine, and seeds 7 to 10
+were stopped. The sweep gives each pwm run 20 minutes, and a run at ff_cold
+takes about 16.5 minutes with five runs on eight cores, so the limit is the
+likely cause. All ten ff_cold seeds were then run again as `signoff sim
+sweeps/seeds.toml pwm --corner ff_cold -j 5 -D spice=spice` on commit 7ca4411
+(same circuits), core extracted, on an otherwise idle machine (2026-12-21):
+every run ended, and seeds 1 to 4 repeat the first run's figures to the
+printed digit.
 
 Every duty error is within 1.08% and no seed had a bad pulse. No 85% level is
 clipped, the lowest reading 85.02% (ss_cold seed 1). Codes lie between 41 and
-49 at ss_hot and between 37 and 47 at ss_cold, but at ff_cold they fall to 1,
-2, 4 and 8, so two of four seeds come within the three codes kept at the
-bottom of the trim range. The trim range is no longer centred
+49 at ss_hot and between 37 and 47 at ss_cold, but at ff_cold between 1 and 8,
+and three of the ten ff_cold seeds (2, 4 and 8, codes 1, 2 and 2) come within
+the three codes kept at the bottom of the trim range, so the sweep's
+trim_margin_seeds row misses there. The trim range is no longer centred
 (doc/notes/ramp-slope.md, signoff/pending trim_margin_seeds). The rise after
 the edge lies within 1477 to 1536 ps at the slow corners and 882 to 919 ps at
 ff_cold.
@@ -133,6 +139,12 @@ ff_cold.
 | ff_cold | 2 | 1 | 0.94% | 15.02% | 85.62% | 882 ps |
 | ff_cold | 3 | 4 | 0.71% | 14.76% | 85.20% | 899 ps |
 | ff_cold | 4 | 2 | 0.75% | 14.62% | 85.43% | 912 ps |
+| ff_cold | 5 | 5 | 0.63% | 15.13% | 85.31% | 918 ps |
+| ff_cold | 6 | 4 | 0.70% | 15.03% | 85.29% | 902 ps |
+| ff_cold | 7 | 4 | 1.06% | 15.18% | 85.56% | 901 ps |
+| ff_cold | 8 | 2 | 0.94% | 15.44% | 85.45% | 901 ps |
+| ff_cold | 9 | 4 | 1.03% | 14.20% | 85.91% | 914 ps |
+| ff_cold | 10 | 5 | 0.83% | 15.04% | 85.23% | 914 ps |
 
 The table below is the earlier run with design 5 of the comparator.
 
@@ -194,11 +206,19 @@ Two start-up cases run the pwm testbench at tt against a normal run. The clock
 must run from before rst_n rises until done, so these cases show what a part
 does when that rule is broken.
 
+With the comparator's second revision (`make startup JOBS=3`, all blocks from
+their schematics, commit 7ca4411, whose circuits are those of dda72b9,
+2026-12-21):
+
 | case | clock starts | rst_n rises | final code | normal code | calibration time | duty error |
 | --- | --- | --- | --- | --- | --- | --- |
-| normal | 30 ns | 100 ns | 28 | 28 | 1.502 us | 1.09% |
-| clock 200 ns late | 300 ns | 100 ns | 28 | 28 | 1.700 us | 1.09% |
-| release while the bias settles | 20 ns | 25 ns | 28 | 28 | 1.502 us | 1.09% |
+| normal | 30 ns | 100 ns | 24 | 24 | 1.502 us | 0.88% |
+| clock 200 ns late | 300 ns | 100 ns | 24 | 24 | 1.700 us | 0.87% |
+| release while the bias settles | 20 ns | 25 ns | 24 | 24 | 1.502 us | 0.89% |
+
+With design 5 of the comparator (2026-12-20) the same cases gave code 28 in
+all three, calibration times of 1.502, 1.700 and 1.502 us and a duty error of
+1.09% in each.
 
 In the third case rst_n rises as soon as the supply ramp ends, about 120 ns
 before the bias unit current is within 1% (144 to 159 ns on bias_loop at the
@@ -307,25 +327,33 @@ Detector testbench: margin of the 81% strobe). A first run sets every pulse
 width so that the pwm average in the 81% segment is 81% of vdd, so the counted
 strobes test 1% of resolution at every corner.
 
+These figures come from `make detector JOBS=4` on commit 7ca4411, whose
+circuits are those of dda72b9 with the comparator's second revision, all
+blocks from their schematics, 2026-12-21.
+
 | run | decision_errors | residual_pct | ripple_mv | margin_mv | decide_ns | width_adjust_ps | duty_81_pct |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | 0.81 | 1.16 | 10.56 | 0.75 | 160.1 | 81.00 |
-| ss_hot | 0 | 2.04 | 0.69 | 7.44 | 1.31 | 276.7 | 80.96 |
-| ss_cold | 0 | 1.98 | 0.73 | 8.23 | 1.08 | 284.9 | 81.03 |
-| ff_cold | 0 | 0.28 | 1.96 | 12.07 | 0.47 | 74.4 | 80.95 |
-| tt seed 1 | 0 | 0.81 | 1.16 | 9.76 | 0.75 | 160.7 | 81.00 |
-| tt seed 2 | 0 | 0.82 | 1.15 | 10.30 | 0.79 | 154.4 | 81.00 |
-| tt seed 3 | 0 | 0.81 | 1.16 | 9.92 | 0.76 | 156.3 | 80.92 |
-| tt seed 4 | 0 | 0.83 | 1.14 | 10.39 | 0.78 | 157.7 | 80.99 |
+| tt | 0 | 0.81 | 1.16 | 10.40 | 0.75 | 188.0 | 80.96 |
+| ss_hot | 0 | 2.04 | 0.68 | 7.65 | 1.32 | 289.9 | 81.08 |
+| ss_cold | 0 | 1.98 | 0.72 | 7.73 | 1.09 | 291.7 | 81.13 |
+| ff_cold | 0 | 0.27 | 1.95 | 12.27 | 0.47 | 129.1 | 81.00 |
+| tt seed 1 | 0 | 0.81 | 1.16 | 10.39 | 0.76 | 190.1 | 80.99 |
+| tt seed 2 | 0 | 0.81 | 1.16 | 10.37 | 0.78 | 199.1 | 80.98 |
+| tt seed 3 | 0 | 0.80 | 1.16 | 10.36 | 0.75 | 165.6 | 80.98 |
+| tt seed 4 | 0 | 0.81 | 1.15 | 10.32 | 0.74 | 179.2 | 80.99 |
 
 The detector offset testbench on 20 seeds at tt gives offset_mv from -3.25 to
-+3.50 mV with 1.79 mV sigma, and hysteresis within ±0.28 mV, which repeats the
-earlier result.
++3.50 mV with 1.79 mV sigma, and hysteresis within ±0.28 mV, as with design 5.
+
+With design 5 of the comparator (2026-12-20) the same runs gave ripple of 1.16
+and 1.96 mV at tt and ff_cold, margins of 7.44 to 12.07 mV at the corners and
+9.76 to 10.39 mV on the seeds, and pulse-width adjustments of 74 to 285 ps
+(129 to 292 ps now).
 
 The ripple is still above the 1 mV target at tt (1.16 mV) and ff_cold
-(1.96 mV), and at five of the eight crossings, so that item stays open. The
-mismatch item holds on these runs: no corner or seed decides wrongly, and the
-smallest margin on the seeds is 9.76 mV, five times the offset sigma.
+(1.95 mV), so that item stays open. The mismatch item holds on these runs: no
+corner or seed decides wrongly, and the smallest margin on the seeds is
+10.32 mV, five times the offset sigma.
 
 ## Source impedance of vbot
 

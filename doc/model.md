@@ -94,7 +94,9 @@ All times are at 50% of vdd.
   while one source walks the code through 0, 1, 3, 7, 15, 31 and 63, which
   gives the current at code 0 and the weight of each bit. The slopes are the
   chain's S scaled by these currents. The comparator's ramp pin is then swept
-  past env at 0.2 V in one sweep of 20 uV steps from 50 mV below it, and Vos
+  past env at 0.2 V in one sweep from 50 mV below it, in 1 mV steps up to
+  10 mV below env, 20 uV steps over the 20 mV around it and 1 mV steps past
+  it, and Vos
   is env minus the pin where pwm falls through half the supply
   (the offset bench's figure with its sign turned).
 - strongarm (benches/param_strongarm.sp): the detector alone from its

@@ -123,3 +123,57 @@ runs at all four corners and five model_cal seeds passed their limits. The
 command benches' simulations run at nice 10, so other simulations at normal
 priority starve them first. The check must run on an otherwise idle machine.
 
+
+## Failure: model runs near their limits, and a failed check in CI
+
+The project's CI failed on commit 3f600ea (exit 2 after 2853 s): the product's
+spec failed on a row other than the pending one, and the part of its output
+that CI printed does not name the row. The circuits and benches were those of
+be3ee62, whose check here had passed in 2608 s. In that check the four model
+runs took 990 to 1082 s against their 20 minutes, of which 602 to 626 s went
+to the parameter decks that take 95 s alone; model_cal seeds 1 to 4 took 440
+to 473 s against 10 minutes for 120 s of simulator time. Twelve jobs of the
+product's configuration and the core's four edges runs shared eight cores, and
+the command benches' simulations, at nice 10, were starved first. The CI run
+took 2853 s against 2608 s here, and a run a tenth slower than here would
+take a model run past its limit.
+
+## Fix: each parameter deck once, a shorter trip sweep, and jobs as cores
+
+- model, model_drift, model_track and supply_step each took the parameters at
+  a corner from the same three decks on the same cells. tools/model_params.py
+  now keeps each deck's run under build/param_runs by a digest of what
+  ngspice reads (the deck with the project's included files read in, comment
+  lines left out), and a bench whose deck has that digest copies the kept
+  files instead of simulating; a lock per digest makes a second bench wait for
+  a run in progress. At tt, `signoff sim signoff/scaduty.toml model --corner
+  tt` gave every parameter and figure of the check of be3ee62 to the printed
+  digit, and model_track started beside it took its three decks from those
+  runs (-28.21 dB, as before).
+- The trip sweep of benches/param_dc.sp steps 1 mV from 0.15 V to 0.19 V and
+  past 0.21 V, and 20 uV between, on the old grid: 1046 points instead of
+  3251. The dc deck took 16 s of CPU at tt instead of 36 s, and the trip
+  equals the old one within 1e-14 V at tt, on the faulted tt -40 C deck and on
+  model_cal seed 7 (ngspice by hand on those decks).
+- The product's configuration takes as many jobs as there are cores, the
+  core's half as many, and no simulation runs at a lowered priority.
+
+`.ci/run` on a clean clone of 7ca4411 with an empty HOME, CI=true, on an
+otherwise idle machine (2026-12-21): exit 0 after 2122 s (35.4 minutes),
+13294 s of user CPU. The product's rows took 1462 s and its faults 605 s; the
+core's configuration ran beside them and ended first. Every figure of both
+configurations equals that of the check of be3ee62 (values.csv compared row
+by row). The model runs took 275 to 332 s and the model_cal seeds 88 to 111 s;
+model_track took its parameters from the kept runs in under a second.
+
+What still sets the time: the four pwm runs take about 1000 s of CPU each
+and ended about 1150 s into the rows, and signoff starts supply_step,
+model_drift, the rest of the model_cal seeds and the pulse seeds behind them,
+which took the rows to 1462 s. In the faults, signoff gives each of the four
+faults two of the eight jobs, so the cross-coupled fault's edges runs at four
+corners go in two rounds, about 600 s in all. Alone at tt the edges deck
+takes 318 s, 53 s of it in its trial run and the rest in its main run (183 ns
+at its 10 ps step).
+KLU in place of ngspice's sparse solver was tried on the pwm and edges decks
+at tt and saved 1 to 3% (ngspice by hand on the decks of the check of
+be3ee62), so it was not kept. ci_time stays on the pending list.

@@ -38,9 +38,10 @@ calibrated to codes 29, 49, 46 and 10 at tt, ss_hot, ss_cold and ff_cold.
 
 With the comparator's second revision the pwm bench calibrates to codes 23, 46,
 43 and 4 at tt, ss_hot, ss_cold and ff_cold (core extracted, check of commit
-dda72b9). On ten mismatch seeds at ff_cold `make seeds` found codes down to 1,
-inside the three codes that the trim range keeps at each end, while ss_hot
-reached 49 (doc/longer_runs.md, commit 19851c4, 2026-12-21). The 64/0.2 um
+dda72b9). On its ten mismatch seeds at ff_cold `make seeds` found codes 1 to
+8, three of them (1, 2 and 2) inside the three codes that the trim range keeps
+at each end, while ss_hot reached 49 (doc/longer_runs.md, commits 19851c4 and
+7ca4411, 2026-12-21). The 64/0.2 um
 input pair loads the ramp less than the 96/0.2 um pair that the fingers were
 sized for, and the constant term b, which calibration at 80% folds into the
 slope, moved from about -2% to within 0.4%. Both lower the codes; their shares
