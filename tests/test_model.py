@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 import pytest
 
@@ -142,7 +144,8 @@ def test_sweep_file_known_answer_and_garbled(tmp_path):
         model_params.read_sweep(str(path), ["v(input)", "v(pwm)"])
 
 
-def test_digest_reads_included_files_and_skips_comments(tmp_path):
+def test_digest_reads_included_files_and_skips_comments(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
     cells = tmp_path / "cells.spice"
     cells.write_text("* The cells of bench model\n.subckt a x\nr1 x 0 1k\n.ends\n")
     deck = f"title\n* a comment\n.include {cells}\nv1 x 0 1\n"
@@ -159,13 +162,21 @@ def test_kept_run_is_copied_not_simulated(tmp_path, monkeypatch):
 
     def fake_run(name, text, folder):
         runs.append(folder)
-        (tmp_path / folder / f"{name}.log").write_text("log\n")
-        (tmp_path / folder / "out.dat").write_text("1 2\n")
+        for output in [f"{name}.log", "out.dat"]:
+            with open(os.path.join(folder, output), "w") as handle:
+                handle.write("1 2\n")
 
     monkeypatch.setattr(model_params, "run_deck", fake_run)
     for folder in ["a", "b"]:
         (tmp_path / folder).mkdir()
         model_params.run_deck_kept("deck", "title\nwrdata out.dat v(x)\n", str(tmp_path / folder))
+    # the second folder's files come from the kept run, not from a simulation
     assert runs == [str(tmp_path / "a")]
     assert (tmp_path / "b" / "out.dat").read_text() == "1 2\n"
     assert (tmp_path / "b" / "deck.kept").exists()
+
+
+def test_digest_without_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(MeasureError):
+        model_params.deck_digest("title\nv1 x 0 1\n")

@@ -131,13 +131,15 @@ def deck_digest(text, depth=0):
     """sha256 of a deck's text with the project's included files read in, comment lines left out."""
     if depth > 4:
         raise MeasureError("included files nest more than four deep")
-    kit = os.environ.get("PDK_ROOT") or "/nonexistent"
+    if not os.environ.get("PDK_ROOT"):
+        raise MeasureError("PDK_ROOT is not set, so the kit's files cannot be told from the project's")
+    kit = os.path.abspath(os.environ["PDK_ROOT"]) + os.sep
     digest = hashlib.sha256()
     for line in text.splitlines():
         if line.startswith("*"):
             continue
         match = re.match(r"\.(include|lib)\s+(\S+)(.*)", line, re.I)
-        if match and not os.path.abspath(match.group(2)).startswith(os.path.abspath(kit) + os.sep):
+        if match and not os.path.abspath(match.group(2)).startswith(kit):
             with open(match.group(2), errors="replace") as handle:
                 line = f".{match.group(1).lower()} {deck_digest(handle.read(), depth + 1)}{match.group(3)}"
         digest.update(line.encode() + b"\n")

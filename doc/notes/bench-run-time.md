@@ -120,8 +120,9 @@ twice as many points, and its time in a check was not measured.
 The check of commit c2a6f2f ran while four to ten pwm runs of the longer runs
 shared the machine for its first 20 minutes. It took 2897 s, and the model
 runs at all four corners and five model_cal seeds passed their limits. The
-command benches' simulations run at nice 10, so other simulations at normal
-priority starve them first. The check must run on an otherwise idle machine.
+command benches' simulations then ran at nice 10, so other simulations at
+normal priority starved them first. The check must run on an otherwise idle
+machine.
 
 
 ## Failure: model runs near their limits, and a failed check in CI
@@ -147,14 +148,14 @@ take a model run past its limit.
   lines left out), and a bench whose deck has that digest copies the kept
   files instead of simulating; a lock per digest makes a second bench wait for
   a run in progress. At tt, `signoff sim signoff/scaduty.toml model --corner
-  tt` gave every parameter and figure of the check of be3ee62 to the printed
-  digit, and model_track started beside it took its three decks from those
-  runs (-28.21 dB, as before).
+  tt` (core extracted) gave every parameter and figure of the check of
+  be3ee62 to the printed digit, and model_track started beside it took its
+  three decks from those runs (-28.21 dB on the model, as before).
 - The trip sweep of benches/param_dc.sp steps 1 mV from 0.15 V to 0.19 V and
   past 0.21 V, and 20 uV between, on the old grid: 1046 points instead of
   3251. The dc deck took 16 s of CPU at tt instead of 36 s, and the trip
   equals the old one within 1e-14 V at tt, on the faulted tt -40 C deck and on
-  model_cal seed 7 (ngspice by hand on those decks).
+  model_cal seed 7 (ngspice by hand on those decks, core extracted).
 - The product's configuration takes as many jobs as there are cores, the
   core's half as many, and no simulation runs at a lowered priority.
 
@@ -177,3 +178,13 @@ at its 10 ps step).
 KLU in place of ngspice's sparse solver was tried on the pwm and edges decks
 at tt and saved 1 to 3% (ngspice by hand on the decks of the check of
 be3ee62), so it was not kept. ci_time stays on the pending list.
+
+## Failure: seeds that ended early beside other runs
+
+In the longer runs of 2026-12-21, two ff_cold seeds of `make seeds` ended
+after about 20 minutes without a waveform while up to ten other pwm runs
+shared the machine. sweeps/seeds.toml gives each pwm run 20 minutes, and a
+run at ff_cold takes about 16.5 minutes even with only five runs on the eight
+cores. The fix is in how the sweep is run, not in the sweep: all ten ff_cold
+seeds ended when run alone with five jobs (doc/longer_runs.md). A longer
+sweep should run with no more jobs than leave each pwm run a core.

@@ -34,7 +34,7 @@ c2a6f2f's circuits, 2026-12-21. The copy was not committed.
 | In the sign-off run of dda72b9 the model's parameter deck found no operating point at tt, so every model row at tt failed | the deck held the comparator's pin exactly at env while it swept the DAC, where the output stage sits at its balance with the hold's feedback around it | the pin sits 50 mV below env for the DAC sweep (benches/param_dc.sp); 10 mV was not enough with the DAC fault of bit 4 applied, which the final check showed at tt. The trip-point sweep still starts 15 mV below env |
 | With the pin 50 mV below env, the DAC fault of bit 4 still stopped the model's drift bench at tt: the trip sweep's operating point ran past the bench's 15 minutes in the run of 26a46fd | two fresh operating points were fragile at tt -40 C with that fault. The first, 15 mV below env, stalled in the detector's resistor chains, which ngspice reported as singular. The second, where the fine sweep started 0.1 mV below the trip, sat in the hold's bistable region | the detector's held nodes were first given a nodeset at the reference, and one 20 uV sweep from 15 mV below env replaced the coarse and fine sweeps. The fault then failed model_drift at tt (7.65% against 4%), and the unfaulted drift figures moved by at most 0.001% (`signoff sim signoff/scaduty.toml model_drift`, core extracted, all four corners, 2026-12-21) |
 | With that nodeset, the trip sweep's operating point 15 mV below env failed on model_cal's mismatch seed 7 at tt, which had converged without it, so the seed passed its 10 minutes in the check of a932b85 | fresh operating points near the trip stay fragile, one way or the other | the nodeset is gone, and the trip sweep starts at 0.15 V, where the DAC sweep's operating point has converged in every run, and runs through the trip in one 20 uV sweep. Both failing decks converge with it (ngspice by hand on the decks of the fault run and of seed 7) |
-| The check of be3ee62 took 2608 s, 470 s more in its rows than that of e62719d, and the project's CI failed on 3f600ea (same circuits and benches) after 2853 s with a failed row that the printed part of its output does not name; the model runs here had taken 990 to 1082 s against their 20 minutes | the trip sweep from 0.15 V in 20 uV steps has 3251 points, and the dc deck took 36 s of CPU at tt alone, repeated in every parameter set | the sweep steps 1 mV from 0.15 V to 0.19 V and past 0.21 V and 20 uV between, on the same grid: 1046 points and 16 s at tt. The trip equals the old one within 1e-14 V at tt, on the faulted tt -40 C deck and on model_cal seed 7, and the DAC currents are unchanged (ngspice by hand on those decks, 2026-12-21) |
+| The check of be3ee62 took 2608 s, 470 s more in its rows than that of e62719d, and the project's CI failed on 3f600ea (same circuits and benches) after 2853 s with a failed row that the printed part of its output does not name; the model runs here had taken 990 to 1082 s against their 20 minutes | the trip sweep from 0.15 V in 20 uV steps has 3251 points, and the dc deck took 36 s of CPU at tt alone, repeated in every parameter set | the sweep steps 1 mV from 0.15 V to 0.19 V and past 0.21 V and 20 uV between, on the same grid: 1046 points and 16 s at tt. The trip equals the old one within 1e-14 V at tt, on the faulted tt -40 C deck and on model_cal seed 7, and the DAC currents are unchanged (ngspice by hand on those decks, core extracted, 2026-12-21) |
 | t_rise grew by about 30 ps, and the skew reached 94 ps at ss_cold on the schematic | the hold's gates load stop | the blanking delay runs on 15 starve units instead of 12 (38 uA), and the hold's gates on stop are drawn at the smallest width |
 | Power at tt was 1.919 mW on the pwm testbench (schematic) against the 1.9 mW target | after the trip out4e kept xo4e on while it discharged, about 85 uA on average at tt | out4e is pulled down while held, and the push-pull mirrors are twice the diode instead of three times. Power is 1.882 mW |
 

@@ -28,7 +28,10 @@ fresh operating point per code took about 1.5 s each for the same reason.
 One source now walks the code through 0, 1, 3, 7, 15, 31 and 63, each bit
 rising over one volt of the sweep in 0.05 V steps. Every step is small, so the
 sweep converges without gmin stepping after the first point, and the deck
-(with the comparator's trip sweep) takes about 10 s.
+(with the comparator's trip sweep of that time) took about 10 s. With the
+second revision's trip sweep (doc/notes/comparator-hold.md) it takes 16 s of
+CPU at tt (ngspice by hand on the deck of the check of be3ee62 with the sweep
+of commit 7ca4411, core extracted, 2026-12-21).
 
 ## Failure: tolerance after reset
 
